@@ -1,0 +1,89 @@
+# westandby-sram: build and check targets.
+# `make` netlists every xschem leaf cell into build/netlist/ (the files signoff simulates).
+SHELL := /bin/bash
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+export PDK_ROOT PDK
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+LEAVES := $(patsubst design/%.sch,%,$(wildcard design/*.sch))
+NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
+PYTHON ?= python3
+
+.PHONY: all netlists test signoff clean
+all: netlists
+
+netlists: $(NETLISTS)
+
+# xschem needs a ~/.xschem folder, or some runs exit 1 with no netlist.
+build/netlist/%.spice: design/%.sch
+	@mkdir -p build/netlist $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/netlist -N $*.spice $<
+	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: netlists
+	signoff run signoff/westandby.toml
+
+clean:
+	rm -rf build
+
+# ---- cell8t: leakage basis and crossings
+
+# Off-current per um of lv MOS against L (single and two-stacked) and one cell8t's retention
+# leakage, at ff 1.32 V 85 C and tt 1.2 V 27 C: benches/ioff.sp, a plain ngspice deck run outside
+# signoff, one run folder a corner under build/ioff/ (corner.inc holds the kit's .lib line, .temp
+# and vdd; .spiceinit the kit's OSDI libraries). Writes docs/ioff.md.
+IOFF_CORNERS := ff:1.32:85 tt:1.2:27
+KIT_OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
+.PHONY: ioff crossings-cell
+ioff: build/netlist/cell8t.spice benches/ioff.sp benches/ioff_doc.py
+	@mkdir -p build/ioff
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' $< > build/ioff/cell8t.spice
+	@set -e; logs=; for c in $(IOFF_CORNERS); do \
+	  IFS=: read name vdd temp <<< "$$c"; d=build/ioff/$$name; mkdir -p $$d; \
+	  printf '.lib $$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_%s\n.temp %s\n.param vdd=%s\n' \
+	    $$name $$temp $$vdd > $$d/corner.inc; \
+	  { echo 'set num_threads=1'; echo 'set ng_nomodcheck'; \
+	    for l in psp103 psp103_nqs r3_cmc mosvar; do echo "osdi $(KIT_OSDI)/$$l.osdi"; done; } > $$d/.spiceinit; \
+	  echo "cd $$d && ngspice -b ../../../benches/ioff.sp   # mos_$$name, $$vdd V, $$temp C"; \
+	  (cd $$d && ngspice -b ../../../benches/ioff.sp > ioff.log 2>&1) || { echo "ngspice failed: $$d/ioff.log"; exit 1; }; \
+	  if grep -qiE '^\s*error|aborted|too small|non-existent|unknown model' $$d/ioff.log; then \
+	    echo "ngspice reported an error: $$d/ioff.log"; exit 1; fi; \
+	  logs="$$logs $$name:$$vdd:$$temp:$$d/ioff.log"; \
+	done; \
+	$(PYTHON) benches/ioff_doc.py docs/ioff.md $$logs
+	@echo "wrote docs/ioff.md"
+
+# Crossings of the cell (outside CI, results recorded in docs/cell.md): cell_margins, nominal (no
+# mismatch), at sf and fs (writing 1 against PR: sf, 0.95 V, 0 C binds), slow-cold and fast-hot,
+# at both supply ends, through signoff with a configuration that adds the skewed corners.
+CROSS_CELL := build/crossings/cell
+crossings-cell: netlists
+	@mkdir -p $(CROSS_CELL)
+	@{ echo 'include = "$(CURDIR)/signoff/westandby.limits.toml"'; \
+	   echo '[library]'; echo 'cells = ["cell8t"]'; echo 'schematic = "build/netlist/{cell}.spice"'; \
+	   echo '[spice]'; echo 'options = "method=gear reltol=1e-4"'; \
+	   for p in sf fs; do echo '[[corner]]'; echo "name = \"$$p\""; echo "process = \"$$p\""; \
+	     echo 'vdd = 0.95'; echo 'temp = 0'; done; \
+	   echo '[[bench]]'; echo 'name = "cell_margins"'; echo 'command = "python3 benches/cell_margins.py"'; \
+	   echo 'cell = "cell8t"'; } > $(CROSS_CELL)/cross.toml
+	signoff sim $(CROSS_CELL)/cross.toml cell_margins --corner sf,fs,ss,ff --at vdd=0.95,1.32 \
+	  --at temp=0,85 --samples 0 -j 2 --out $(CROSS_CELL)/out 2>&1 | tee $(CROSS_CELL)/crossings.txt
+
+# Development check of the row decoder, its wordline drivers and the sense-enable delay
+# (benches/rowdec_check.sp; not a sign-off bench): FAST, LOW and retention runs at each corner in
+# ROWDEC_CORNERS, one after the other. Figures land in build/dev/rowdec/check/CORNER/spec/.
+ROWDEC_CORNERS ?= tt ss ff
+.PHONY: rowdec-check
+rowdec-check: netlists
+	@mkdir -p build/dev/rowdec/check
+	@printf '%s\n' 'include = "signoff/westandby.limits.toml"' '[library]' \
+	  'cells = ["cell8t", "wl_driver"]' 'schematic = "build/netlist/{cell}.spice"' \
+	  '[spice]' 'options = "method=gear reltol=1e-4"' \
+	  '[[bench]]' 'name = "rowdec_check"' 'deck = "benches/rowdec_check.sp"' > build/dev/rowdec/check/check.toml
+	@for c in $(ROWDEC_CORNERS); do \
+	  signoff sim build/dev/rowdec/check/check.toml rowdec_check --corner $$c --out build/dev/rowdec/check/$$c || exit 1; \
+	  grep -hE '^(fast|low|ret)_[a-z0-9_]+ = ' build/dev/rowdec/check/$$c/spec/rowdec_check/$$c/run.log | grep -v '_acc' | sed "s/^/$$c: /"; \
+	done

@@ -1,0 +1,1 @@
+"""westandby-sram Python model and measurement code."""

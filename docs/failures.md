@@ -1,0 +1,34 @@
+## cell8t
+
+- **The first-cut cell leaked 2.35 nA at ff, 1.32 V, 85 C, against a budget of 1.6 nA.**
+  - Cause: the cell took the kit's rule that minimum length is least leaky for every device. That
+    holds only for the lv NMOS. The lv PMOS at L = 0.13 um is the leakiest in the sweep
+    (4.3 nA/um, against 0.33 nA/um at L = 0.5). The 0.15 um NMOS also leak more per device than
+    0.2 um ones (a narrow-width effect: 0.53 against 0.43 nA).
+  - Fix: both PMOS at 0.15/0.50, and NR, AR and AW at 0.20/0.13. The cell now leaks 1.54 nA
+    (`make ioff`, docs/ioff.md).
+- **With NL = 0.40 um, Q rose 182 mV in a read at ff, 1.32 V, 85 C (limit 200 mV).**
+  - This was the static rise with BLL held at VDD.
+  - Cause: a beta ratio of 2 with the 0.2 um access device. The rise grows with supply.
+  - Fix: NL = 0.50 um (ratio 2.5). The rise is now 151 mV; the cost is 0.03 nA in the Q = 0
+    state.
+- **The kit's .spiceinit, copied into a run folder, loaded no OSDI models.**
+  - The simulations stopped with "Unknown model type psp103va".
+  - Cause: that .spiceinit builds its paths from $PDK, and the shell had PDK=sky130A.
+  - Fix: benches and make targets write their own .spiceinit with the ihp-sg13g2 OSDI paths
+    spelled out.
+
+## rowdec and sae_delay
+
+- **In the first rowdec_check run 12 of the 16 WL1 rose on every access, and the addressed row's WL1 did not.**
+  - Cause: wl_driver named its NAND2 output `selb` beside the input port `SELB`. SPICE names are
+    case-insensitive, so the NAND2 output was shorted to one of its own inputs and pulled the
+    predecoded lines to mid-rail.
+  - Fix: the internal net is `nsel`. rowdec_check now counts the WL1 and WL2 that rise in each
+    access; it finds exactly the addressed row at every corner run, with WL2 only in writes.
+- **In the first sae_delay draft, DONE rose 57 ps before SAE (tt, 1.2 V), and the FAST tap took 0.91 ns.**
+  - That order would end the access before the sense amp had fired.
+  - Cause: SAE went through o21ai_1 into inv_8. The o21ai's weak output and the inv_8's large
+    input took 0.28 ns. DONE went through dlygate4sd1_1, which is only 0.14 ns.
+  - Fix: tap = nand2_1 of the two stage nodes. SAE = nand2_2(tap, RD) into inv_8. DONE =
+    dlygate4sd3_1 and buf_1 after tap. SAE -> DONE is now 0.26 ns at tt 1.2 V.

@@ -9,8 +9,16 @@ LEAVES := $(patsubst design/%.sch,%,$(wildcard design/*.sch))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 PYTHON ?= python3
 
-.PHONY: all netlists test signoff clean
+.PHONY: all netlists benches test tt signoff clean
 all: netlists
+
+# The main job: the whole macro at the typical corner (FAST, the march at 1.08 and 1.32 V).
+tt: netlists
+	signoff sim signoff/westandby.toml macro_fast --corner tt
+
+# The whole-macro decks are generated: rewrite them after editing benches/gen_macro.py.
+benches:
+	$(PYTHON) benches/gen_macro.py
 
 netlists: $(NETLISTS)
 
@@ -87,3 +95,20 @@ rowdec-check: netlists
 	  signoff sim build/dev/rowdec/check/check.toml rowdec_check --corner $$c --out build/dev/rowdec/check/$$c || exit 1; \
 	  grep -hE '^(fast|low|ret)_[a-z0-9_]+ = ' build/dev/rowdec/check/$$c/spec/rowdec_check/$$c/run.log | grep -v '_acc' | sed "s/^/$$c: /"; \
 	done
+
+# Recorded run (design review R7): the decoder-alias patch (rows 2 and 6 selected together),
+# applied to a copy of the project, through macro_fast at tt, 1.2 V. The product is not touched.
+# The result is kept in docs/runs/decoder_alias.txt (what signoff printed, and the time it took).
+ALIAS := build/alias
+.PHONY: alias-run
+alias-run: netlists
+	rm -rf $(ALIAS) && mkdir -p $(ALIAS)/build docs/runs
+	cp -r design benches signoff Makefile $(ALIAS)/
+	cp -r build/netlist $(ALIAS)/build/
+	cd $(ALIAS) && patch -p1 < $(CURDIR)/tests/faults/decoder_alias.patch
+	cd $(ALIAS) && { echo "# make alias-run: tests/faults/decoder_alias.patch applied to a copy;"; \
+	  echo "# signoff sim signoff/westandby.toml macro_fast --corner tt --at vdd=1.2, schematic"; \
+	  /usr/bin/time -f "# wall time %e s" signoff sim signoff/westandby.toml macro_fast --corner tt --at vdd=1.2 \
+	    --out build/out 2>&1 | grep -v "=.*ok_\|hold_[0-9]" ; \
+	  grep -hE "^(bits_ok|q_hold_ok) = " build/out/spec/macro_fast/*/run.log; } > $(CURDIR)/docs/runs/decoder_alias.txt 2>&1
+	cat docs/runs/decoder_alias.txt

@@ -9,7 +9,9 @@ westandby-sram blr_bias: the BLR retention bias loaded by sixteen columns, from 
 * ramp's end at which |dV(BLR_BIAS)/dt| last exceeds 1 mV/us; i_divider_na = the rhigh divider's
 * current, taken as the voltage across its bottom segment over the resistance of an identical kit
 * rhigh measured in the same run (same w, l, b, corner and temperature); i_block_na = the whole
-* block's supply current (divider, follower and sink), settled.
+* block's supply current (divider, follower and sink), settled; i_load_na = the current BLR_BIAS
+* delivers into the sixteen columns (negative: the columns' leakage pushes current in, which the
+* sink must take); dout_ret_mv = the highest DOUT of column 0 in RET (its Q stage holds it at 0).
 .options trtol=1
 .include design/column.spice
 .include design/refcol.spice
@@ -66,7 +68,7 @@ XREF lo lo dbl vdd 0 refcol
 VREP rp 0 {vdd/10}
 XREP rp 0 0 rhigh w=0.5e-6 l=58.6e-6 m=1 b=7
 
-.save v(vdd) v(bb) v(xbias.dg) v(xbias.r9) v(xbias.tap) i(vddb) i(vrep) i(vmeas)
+.save v(vdd) v(bb) v(xbias.dg) v(xbias.r9) v(xbias.tap) v(dout0) i(vddb) i(vrep) i(vmeas)
 .control
 set num_threads=1
 tran 10n 30u
@@ -76,13 +78,22 @@ let dvdt = abs(deriv(vb))
 let tsl = -1
 meas tran tsl when dvdt=1e3 cross=last
 let vfin = -1
+let vdfin = -1
+let vseg = -1
+let vdg = -1
+let irep = 1
+let iblk = 1
+let iload = 1
+let dmax = -1
 meas tran vfin find vb at=29.9u
 meas tran vdfin find v(vdd) at=29.9u
 meas tran vseg find v(xbias.r9) at=29.9u
 meas tran vdg find v(xbias.dg) at=29.9u
 meas tran irep find i(vrep) at=29.9u
 meas tran iblk avg i(vddb) from=25u to=29.9u
-if tsl < 0 | vfin < 0
+meas tran iload avg i(vmeas) from=25u to=29.9u
+meas tran dmax max v(dout0) from=2u to=29.9u
+if tsl < 1u | tsl > 29u | vfin < 0 | vdfin < 0 | vseg < 0 | vdg < 0 | irep >= 0 | iblk >= 0 | iload = 1 | dmax < 0
   echo "blr_bias: BLR_BIAS never settled or a measure failed"
   let ok = 0
 end
@@ -93,7 +104,9 @@ if ok > 0
   let v_blr_bias = vfin
   let v_blr_ratio = vfin / vdfin
   let settle_us = 1e6 * (tsl - 1u)
-  print i_divider_na v_blr_bias v_blr_ratio settle_us i_block_na
+  let i_load_na = 1e9 * iload
+  let dout_ret_mv = 1000 * dmax
+  print i_divider_na v_blr_bias v_blr_ratio settle_us i_block_na i_load_na dout_ret_mv
 end
 .endc
 .end

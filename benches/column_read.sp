@@ -12,8 +12,9 @@ westandby-sram column_read: the column slice writing and reading both data value
 * Figures: disturb_mv (largest rise of the cell node holding 0 while WL1_0 is high, both reads),
 * bll_dip_mv (read of 1) and dbl_dip_mv (worst of both reads): drop within 0.3 ns after SAE crosses
 * VDD/2; margin1_mv = V(BLL) - V(DBL) at SAE reading 1; margin0_mv = V(DBL) - V(BLL) at SAE reading
-* 0; dvref_mv = VDD - V(DBL) 0.1 ns before SAE crosses VDD/2 (the reference step, before the
-* switches' gate charge lifts DBL), swing0_mv = VDD - V(BLL) at SAE reading 0; read_ok = 1 if DOUT was 1 after
+* 0; dvref_mv = VDD - V(DBL) at SAE (the reference as the amplifiers take it), dvstep_mv = the same
+* 0.1 ns before SAE crosses VDD/2 (the step that CREF makes, before the sixteen input switches' gate
+* charge lifts DBL as SAE rises); swing0_mv = VDD - V(BLL) at SAE reading 0; read_ok = 1 if DOUT was 1 after
 * the read of 1 and through the write that follows, and 0 after the read of 0.
 .options trtol=1
 .include design/column.spice
@@ -238,13 +239,14 @@ if ok > 0
   end
   let margin1_mv = 1000 * (bll1 - dbl1)
   let margin0_mv = 1000 * (dbl0 - bll0)
-  let dvref_mv = 1000 * (vdd1 - dblp1)
+  let dvref_mv = 1000 * (vdd1 - dbl1)
+  let dvstep_mv = 1000 * (vdd1 - dblp1)
   let swing0_mv = 1000 * (vdd0 - bll0)
   let read_ok = 0
   if dq1 > 0.5 * vdd1 & dqh > 0.5 * vdd1 & dq0 < 0.5 * vdd1
     let read_ok = 1
   end
-  print disturb_mv bll_dip_mv dbl_dip_mv margin1_mv margin0_mv dvref_mv swing0_mv read_ok
+  print disturb_mv bll_dip_mv dbl_dip_mv margin1_mv margin0_mv dvref_mv dvstep_mv swing0_mv read_ok
 end
 .endc
 .end

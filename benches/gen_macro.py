@@ -20,6 +20,12 @@ T_RAMP = 100e-9      # VDD ramp, RET held at 1
 T_RET_OFF = 150e-9   # RET falls
 T_WAKE = 0.4e-6      # first access this long after RET falls (the datasheet t_wake)
 EDGE = 100e-12       # source edges before the kit buffers
+# The largest step is 0.5 ns: with 1-5 ns the ramp and the header's turn-on stopped with
+# 'timestep too small' (docs/failures.md); trtol=1 sets the steps through every edge.
+TRAN = "tran 0.5n {tstop}"
+HOLD_LEAK = 400e-6   # RET hold of the leakage pass
+HOLD_DATA = 20e-6    # RET hold of the two data passes
+AVG_WINDOW = 99e-6   # current averaged over the end of the leakage hold
 
 
 def pattern(row):
@@ -47,6 +53,8 @@ class Sequence:
         self.events = {pin: [(0.0, 0)] for pin in PINS}
         self.set(0.0, RET=1, SPEED=speed)
         self.reads = []        # (sample time, row, expected word)
+        self.holds = []        # (sample time, row, word Q must still show) after a write that follows a read
+        self.last = None
         self.timed = []        # (clk rise time, expected word) for access timing
         self.t = T_RET_OFF + T_WAKE
         self.set(T_RET_OFF, RET=0)
@@ -71,6 +79,10 @@ class Sequence:
             self.reads.append((start + self.period - 0.1e-9, row, word))
             if timed:
                 self.timed.append((start, word))
+        elif self.last and self.last[0] == "r":
+            # a write leaves Q alone: Q still shows the word of the read before it
+            self.holds.append((start + self.period - 0.1e-9, row, self.last[2]))
+        self.last = (op, row, word)
         self.t += self.period
 
     def idle(self, cycles=1):
@@ -162,13 +174,16 @@ def deck_pattern(mode):
     tstop = seq.t
     lines = header(f"macro_{mode}", f"whole macro, {'FAST (SPEED=1, 100 MHz)' if fast else 'LOW (SPEED=0, 25 MHz)'}, "
                    "march over checkerboard P and its inverse (up w P; up r P, w not P; down r not P); "
-                   "bits_ok = bits read back right, of 512")
+                   "bits_ok = bits read back right, of 512; q_hold_ok = Q bits left unchanged by the 16 writes "
+                   "that follow a read, of 256")
     lines += frame(seq, DUT, ONE_SUPPLY)
     lines += ["", ".control", "set num_threads=1", f"save v(vdd) v(clk) {SAVE_Q}",
-              f"tran {fmt(period / 10)} {fmt(tstop)}",
+              TRAN.format(tstop=fmt(tstop)),
               f"meas tran vddv find v(vdd) at={fmt(tstop - 1e-9)}"]
     lines += scoring(seq.reads)
-    lines += ["let bits_ok = ok", "print bits_ok", ".endc", ".end"]
+    lines += ["let bits_ok = ok", "print bits_ok"]
+    lines += scoring(seq.holds, label="hold")
+    lines += ["let q_hold_ok = hold", "print q_hold_ok", ".endc", ".end"]
     return lines
 
 
@@ -191,7 +206,7 @@ def deck_access(mode):
                    "printed only if every read returned the right data")
     lines += frame(seq, DUT, ONE_SUPPLY)
     lines += ["", ".control", "set num_threads=1", f"save v(vdd) v(clk) {SAVE_Q}",
-              f"tran {fmt(period / 20)} {fmt(tstop)}",
+              TRAN.format(tstop=fmt(tstop)),
               f"meas tran vddv find v(vdd) at={fmt(tstop - 1e-9)}", "let vhalf = vddv/2"]
     lines += scoring(seq.reads)
     lines.append("let worst = 0")
@@ -214,46 +229,55 @@ def deck_ret():
     after RET falls. bits_ok is the worst pass (of 256)."""
     period = 10e-9
     seq = Sequence(period, speed=1)
-    passes = []
-    holds = [("zeros", lambda a: 0x0000, 400e-6), ("checker", pattern, 20e-6),
-             ("inverse", lambda a: pattern(a) ^ 0xFFFF, 20e-6)]
+    passes, busy = [], [(0.0, T_RET_OFF + T_WAKE)]
+    holds = [("zeros", lambda a: 0x0000, HOLD_LEAK), ("checker", pattern, HOLD_DATA),
+             ("inverse", lambda a: pattern(a) ^ 0xFFFF, HOLD_DATA)]
     for name, word, hold in holds:
+        start = seq.t - period
         for a in range(16):
             seq.access("w", a, word(a))
         seq.idle()
+        busy.append((start, seq.t + 50e-9))
         first = len(seq.reads)
         on, off = seq.ret(hold)
+        start = off
         for a in range(16):
             seq.access("r", a, word(a))
+        busy.append((start, seq.t))
         passes.append((name, first, on, off))
     seq.idle()
     tstop = seq.t
     _, _, on0, off0 = passes[0]
-    avg_from, avg_to = off0 - 100e-6, off0 - 1e-6
+    avg_from, avg_to = off0 - AVG_WINDOW - 1e-6, off0 - 1e-6
     lines = header("macro_ret", "whole macro, retention: cells written to their leakier state (Q=0), RET held "
                    "until VDDP and BLR_BIAS have settled, supply current averaged by block, RET left, data "
                    "read back; then the checkerboard and its inverse through RET; leak_ua, bits_ok (of 256, "
                    "worst pass)")
     lines += frame(seq, CORE, SPLIT)
+    lines += ["", "* bench-only step marks: a PWL corner every 0.5 ns through the ramp, the wake-ups and the",
+              "* accesses (the largest step there is 0.5 ns, as in the other macro benches); none through",
+              "* the RET holds, where the largest step is 200 ns. Not connected to the macro.",
+              f"VBRK BRK 0 PWL({marks(busy)})", "RBRK BRK 0 1meg"]
     lines += ["", ".control", "set num_threads=1",
               f"save v(vddc) v(clk) {SAVE_Q} i(vvddc) i(vvddr) i(vvddb) i(vvdds) i(vvddh) "
-              "v(xdut.vddp) v(xdut.blr_bias) v(xdut.iso)",
-              # a long run: the largest step is 200 ns (each PWL corner still forces a short one)
+              "v(xdut.vddp) v(xdut.blr_bias) v(xdut.iso) " + " ".join(f"v(xdut.xcol{i}.xwd.dnl) v(xdut.xcol{i}.xwd.dnr)" for i in (0, 15)),
               f"tran 200n {fmt(tstop)}",
               f"meas tran vddv find v(vddc) at={fmt(tstop - 1e-9)}"]
     for n, (name, first, on, off) in enumerate(passes):
         lines += scoring(seq.reads[first:first + 16], label=f"ok{n}")
-    lines += ["let bits_ok = min(ok0, min(ok1, ok2))", "print bits_ok",
-              "print ok0 ok1 ok2"]
-    # leakage, pass 1: averaged over the last 99 us of a 400 us hold
+    lines += ["let bits_ok = min(ok0, min(ok1, ok2))", "print bits_ok", "print ok0 ok1 ok2"]
     window = f"from={fmt(avg_from)} to={fmt(avg_to)}"
     for block in ("vddc", "vddr", "vddb", "vdds", "vddh"):
         lines.append(f"meas tran i_{block} avg i(v{block}) {window}")
     lines += ["let leak_col_ua = -i_vddc*1e6", "let leak_ref_ua = -i_vddr*1e6", "let leak_bias_ua = -i_vddb*1e6",
               "let leak_seq_ua = -i_vdds*1e6", "let leak_hdr_ua = -i_vddh*1e6",
               "print leak_col_ua leak_ref_ua leak_bias_ua leak_seq_ua leak_hdr_ua"]
-    # settling by dV/dt over the window (design review finding on VDDP): C dV/dt on VDDP (decap
-    # and periphery, about 25 pF) and on BLR_BIAS (16 BLRs and the follower, about 0.5 pF), in nA
+    # the isolation (design review R3): VDDP and the write drivers' pull-down gates in RET
+    lines += [f"meas tran vg_{n}_{i} find v(xdut.xcol{i}.xwd.{n}) at={fmt(avg_to)}" for i in (0, 15) for n in ("dnl", "dnr")]
+    lines += ["let pulldown_gate_max_mv = max(max(vg_dnl_0, vg_dnr_0), max(vg_dnl_15, vg_dnr_15)) * 1e3",
+              "print pulldown_gate_max_mv"]
+    # settling by dV/dt over the window (second review, C4): C dV/dt on VDDP (decap and periphery,
+    # about 25 pF) and on BLR_BIAS (16 BLRs and the follower, about 0.5 pF), in nA
     lines += [f"meas tran vp1 find v(xdut.vddp) at={fmt(avg_from)}", f"meas tran vp2 find v(xdut.vddp) at={fmt(avg_to)}",
               f"meas tran vb1 find v(xdut.blr_bias) at={fmt(avg_from)}", f"meas tran vb2 find v(xdut.blr_bias) at={fmt(avg_to)}",
               f"let vddp_cdvdt_na = abs(vp2 - vp1) * 25e-12 / {avg_to - avg_from:.6e} * 1e9",
@@ -266,6 +290,19 @@ def deck_ret():
               "  echo retention current not settled: leak_ua withheld", "end",
               ".endc", ".end"]
     return lines
+
+
+def marks(windows, step=0.5e-9):
+    """PWL corners every `step` through each window, alternating 0 and 1 mV."""
+    points, level, last = ["0 0"], 0, 0.0
+    for a, b in sorted(windows):
+        t = max(a, last + step)
+        while t <= b:
+            level ^= 1
+            points.append(f"{fmt(t)} {level}m")
+            last = t
+            t += step
+    return " ".join(points)
 
 
 def deck_power():
@@ -285,7 +322,7 @@ def deck_power():
                    "p_active_uw = average power from the macro's VDD over eight whole cycles")
     lines += frame(seq, DUT, ONE_SUPPLY)
     lines += ["", ".control", "set num_threads=1", f"save v(vdd) v(clk) {SAVE_Q} i(vdd)",
-              f"tran {fmt(period / 10)} {fmt(tstop)}",
+              TRAN.format(tstop=fmt(tstop)),
               f"meas tran vddv find v(vdd) at={fmt(tstop - 1e-9)}",
               f"meas tran iavg avg i(vdd) from={fmt(t0)} to={fmt(t1)}"]
     lines += scoring(seq.reads)

@@ -32,3 +32,32 @@
     input took 0.28 ns. DONE went through dlygate4sd1_1, which is only 0.14 ns.
   - Fix: tap = nand2_1 of the two stage nodes. SAE = nand2_2(tap, RD) into inv_8. DONE =
     dlygate4sd3_1 and buf_1 after tap. SAE -> DONE is now 0.26 ns at tt 1.2 V.
+
+## whole macro (benches and simulation)
+
+- **A whole-macro run stopped with 'timestep too small' during the VDD ramp.**
+  - Seen with the largest step at 1, 2 and 5 ns (tt, macro_access_fast deck): at 55-64 ns into
+    the ramp, or at the header's second-stage turn-on about 130 ns after RET falls; ngspice named
+    the bench's CLK buffer node, and raising itl4 to 100 did not help.
+  - Cause: not found; the failures sit where the always-on sequencer and the VDDP domain settle
+    while the step has grown after a quiet stretch.
+  - Fix: the largest step is 0.5 ns in every whole-macro bench (every such run so far completed);
+    macro_ret keeps 0.5 ns only through its ramp, wake-ups and accesses (a bench-only PWL with a
+    corner every 0.5 ns, connected to nothing in the macro) and lets the step grow to 200 ns in
+    the RET holds.
+- **The first whole-macro runs were far too slow for CI.**
+  - macro_access_fast (8 accesses after a 1.2 us ramp and wake) took 18.7 min single-threaded at
+    tt; macro_fast and macro_low (64 accesses) had not finished after 40 min and were stopped by
+    signoff's time-out.
+  - Cause: 4,235 PSP devices (about 30 ms per Newton iteration), about 300 time points and four
+    iterations per access, reltol = 1e-4 (1.55 times the iterations of the default on the same
+    deck: 456 s against 295 s for 1.2 us), and a 1.2 us ramp and wake stepped at 0.5 ns.
+  - Fix: the default reltol (1e-3) with gear; the ramp and wake cut to 0.55 us (RET falls at
+    150 ns, t_wake 0.4 us); the reference column's sixteen dummy cells reduced to the two access
+    devices of each that touch DBL (128 devices to 2 multi-finger ones). The remaining levers
+    are in README.md (CI time).
+- **The bench decks took their figures from measures that print nothing in a .control block.**
+  - .meas lines outside .control with {vdd} in them printed their values but left no vectors, so
+    the control block's arithmetic failed.
+  - Fix: the decks measure inside .control, take the supply from v(vdd) and compare vectors
+    there (`let ok = ok + (x gt 0.7*vddv)`).

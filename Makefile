@@ -112,3 +112,12 @@ alias-run: netlists
 	    --out build/out 2>&1 | grep -v "=.*ok_\|hold_[0-9]" ; \
 	  grep -hE "^(bits_ok|q_hold_ok) = " build/out/spec/macro_fast/*/run.log; } > $(CURDIR)/docs/runs/decoder_alias.txt 2>&1
 	cat docs/runs/decoder_alias.txt
+
+# Whole-macro runs kept out of CI for time (signoff/pending): the march in LOW mode at tt, 0.95 V,
+# and the data passes through retention (checkerboard and inverse) at tt. Each takes about an hour.
+.PHONY: low ret-data
+low: netlists
+	signoff sim benches/extra.toml macro_low --corner tt --at vdd=0.95 --out build/low
+
+ret-data: netlists
+	signoff sim benches/extra.toml macro_ret_data --corner tt --out build/ret-data

@@ -222,16 +222,18 @@ def deck_access(mode):
     return lines
 
 
-def deck_ret():
-    """Retention: pass 1 writes every cell to its leakier state (Q=0), holds RET until VDDP and
-    BLR_BIAS have settled, and meters the supply current by block; passes 2 and 3 hold the
-    checkerboard and its inverse through RET and read them back, the first read exactly t_wake
-    after RET falls. bits_ok is the worst pass (of 256)."""
+def deck_ret(data=False):
+    """Retention. macro_ret: every cell written to its leakier state (Q=0), RET held until VDDP and
+    BLR_BIAS have settled, the supply current metered by block, RET left, the data read back.
+    macro_ret_data (second review, C1): the checkerboard and then its inverse held through RET and
+    read back, the first read exactly t_wake after RET falls; bits_ok is the worse pass."""
     period = 10e-9
     seq = Sequence(period, speed=1)
     passes, busy = [], [(0.0, T_RET_OFF + T_WAKE)]
-    holds = [("zeros", lambda a: 0x0000, HOLD_LEAK), ("checker", pattern, HOLD_DATA),
-             ("inverse", lambda a: pattern(a) ^ 0xFFFF, HOLD_DATA)]
+    if data:
+        holds = [("checker", pattern, HOLD_DATA), ("inverse", lambda a: pattern(a) ^ 0xFFFF, HOLD_DATA)]
+    else:
+        holds = [("zeros", lambda a: 0x0000, HOLD_LEAK)]
     for name, word, hold in holds:
         start = seq.t - period
         for a in range(16):
@@ -249,10 +251,14 @@ def deck_ret():
     tstop = seq.t
     _, _, on0, off0 = passes[0]
     avg_from, avg_to = off0 - AVG_WINDOW - 1e-6, off0 - 1e-6
-    lines = header("macro_ret", "whole macro, retention: cells written to their leakier state (Q=0), RET held "
-                   "until VDDP and BLR_BIAS have settled, supply current averaged by block, RET left, data "
-                   "read back; then the checkerboard and its inverse through RET; leak_ua, bits_ok (of 256, "
-                   "worst pass)")
+    if data:
+        lines = header("macro_ret_data", "whole macro, data through retention: the checkerboard and then its "
+                       "inverse written, RET held, RET left, read back with the first read t_wake after RET "
+                       "falls; bits_ok = the worse pass (of 256)")
+    else:
+        lines = header("macro_ret", "whole macro, retention: cells written to their leakier state (Q=0), RET "
+                       "held until VDDP and BLR_BIAS have settled, supply current averaged by block, RET left, "
+                       "data read back; leak_ua, bits_ok (of 256)")
     lines += frame(seq, CORE, SPLIT)
     lines += ["", "* bench-only step marks: a PWL corner every 0.5 ns through the ramp, the wake-ups and the",
               "* accesses (the largest step there is 0.5 ns, as in the other macro benches); none through",
@@ -265,7 +271,10 @@ def deck_ret():
               f"meas tran vddv find v(vddc) at={fmt(tstop - 1e-9)}"]
     for n, (name, first, on, off) in enumerate(passes):
         lines += scoring(seq.reads[first:first + 16], label=f"ok{n}")
-    lines += ["let bits_ok = min(ok0, min(ok1, ok2))", "print bits_ok", "print ok0 ok1 ok2"]
+    if data:
+        lines += ["let bits_ok = min(ok0, ok1)", "print bits_ok", "print ok0 ok1", ".endc", ".end"]
+        return lines
+    lines += ["let bits_ok = ok0", "print bits_ok"]
     window = f"from={fmt(avg_from)} to={fmt(avg_to)}"
     for block in ("vddc", "vddr", "vddb", "vdds", "vddh"):
         lines.append(f"meas tran i_{block} avg i(v{block}) {window}")
@@ -337,6 +346,7 @@ DECKS = {
     "macro_access_fast": lambda: deck_access("fast"),
     "macro_access_low": lambda: deck_access("low"),
     "macro_ret": deck_ret,
+    "macro_ret_data": lambda: deck_ret(data=True),
     "macro_power": deck_power,
 }
 

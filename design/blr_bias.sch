@@ -10,12 +10,13 @@ VDD into a diode-connected NMOS (MD1-MD5); an NMOS source follower MF from the t
 down drives BLR_BIAS, and MK mirrors one fifth of the divider current as the follower's sink.
 No feedback amplifier, no start-up: the resistor sets the current from VDD.
 Why the diode: the sink then tracks the divider current (corner spread about 3:1) instead of a
-leakage (100:1), so it stays above the worst leakage into the BLRs at ff 85 C (about 11 nA) while
-adding only a fifth to the divider's current, and the BLR lines return to the bias after writes of
-0 within some 20 us at typical. The diode's Vgs also rises and falls with the follower's, so
+leakage (100:1), so it stays above the worst leakage into the BLRs (9.4 nA at ff 1.32 V 85 C,
+blr_bias bench) while adding only a fifth or so to the divider's current, and BLR lines left at VDD
+by writes of 0 return to the bias within some 10 us at typical (estimate: 16 x 12 fF x 0.6 V /
+19 nA; not simulated). The diode's Vgs also rises and falls with the follower's, so
 BLR_BIAS = V(DG) + 0.7 (VDD - V(DG)) - Vgs(MF) stays near 0.5-0.6 VDD from ss 0 C to ff 85 C.} -300 -1100 0 0 0.3 0.3 {}
 T {R1-R10 rhigh w=0.5u l=58.6u b=7 (eight legs, leff 474 um): 1.53 Mohm each at typical; 15.3 Mohm
-gives 67 nA at tt 1.2 V and about 122 nA at ff 1.32 V 85 C with bcs rhigh (R9: at most 200 nA)} 100 -780 0 0 0.15 0.15 {}
+gives 67 nA at tt 1.2 V and 123 nA at ff 1.32 V 85 C with bcs rhigh (R9: at most 200 nA)} 100 -780 0 0 0.15 0.15 {}
 C {sg13g2_pr/rhigh.sym} 0 -700 0 0 {name=R1 w=0.5e-6 l=58.6e-6 model=rhigh body=VSS spiceprefix=X b=7 m=1}
 C {lab_pin.sym} 0 -730 0 0 {name=l1 lab=VDD}
 C {lab_pin.sym} 0 -670 0 0 {name=l2 lab=r1}
@@ -78,8 +79,9 @@ C {lab_pin.sym} 1220 270 0 0 {name=l37 lab=DG}
 C {lab_pin.sym} 1180 300 0 0 {name=l38 lab=DG}
 C {lab_pin.sym} 1220 330 0 0 {name=l39 lab=VSS}
 C {lab_pin.sym} 1220 300 0 0 {name=l40 lab=VSS}
-T {MK 0.5/2: sink, one unit against the diode's five: one fifth of the divider current (about
-13 nA tt, 8 nA ss 0 C, 30 nA ff 85 C), above the leakage into sixteen BLRs at each corner} 1300 170 0 0 0.15 0.15 {}
+T {MK 0.5/2: sink, one unit against the diode's five (the mirror gives about a quarter, as MK sits
+at 0.5 V and the diode at 0.1-0.25 V): 19 nA tt, 11 nA ss 0 C, 39 nA ff 85 C (blr_bias bench),
+against 9.4 nA of leakage into sixteen BLRs at ff and under 0.01 nA at tt and ss} 1300 170 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 300 0 0 {name=MK l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.17p ad=0.17p ps=1.68u pd=1.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad pd=@pd ps=@ps"}
 C {lab_pin.sym} 1420 270 0 0 {name=l41 lab=BLR_BIAS}

@@ -56,8 +56,8 @@ C {lab_pin.sym} 920 -130 0 0 {name=l21 lab=CK}
 C {lab_pin.sym} 880 -100 0 0 {name=l22 lab=CKB}
 C {lab_pin.sym} 920 -70 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 920 -100 0 0 {name=l24 lab=VSS}
-T {MT 2.0/0.13: tail; pulls the common source down within some 20 ps so the pair integrates
-near the top of its range} 100 570 0 0 0.15 0.15 {}
+T {MT 2.0/0.13: tail; pulls the common source down within some 50 ps (tt 0.95 V); a 1 um tail
+integrates longer but raised the offset at ff 1.32 V from 13.1 to 14.7 mV} 100 570 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 500 0 0 {name=MT l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad pd=@pd ps=@ps"}
 C {lab_pin.sym} 220 470 0 0 {name=l25 lab=CS}
@@ -66,7 +66,8 @@ C {lab_pin.sym} 220 530 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 220 500 0 0 {name=l28 lab=VSS}
 T {M1, M2 3.0/0.30: input pair; W L = 0.9 um2 gives a threshold-mismatch sigma of the pair of
 3.9 mV um x sqrt(2) / sqrt(0.9 um2) = 5.8 mV; with the latch, the switches and the gate lift the
-amplifier's offset is 9.4 mV sigma (40 samples, tt 1.2 V); 0.3 um long for drive at low VDD} -100 370 0 0 0.15 0.15 {}
+amplifier's offset is 6.8 (ss 0.95 V) to 13.1 mV (ff 1.32 V) sigma, 40 samples, most of it from
+the latch NMOS at high VDD; 0.3 um long for drive at low VDD} -100 370 0 0 0.15 0.15 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 300 0 0 {name=M1 l=0.3u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=1.02p ad=1.02p ps=6.68u pd=6.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad pd=@pd ps=@ps"}
 C {lab_pin.sym} 20 270 0 0 {name=l29 lab=Di}

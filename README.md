@@ -29,7 +29,35 @@ self-test controller and the datasheet come next (signoff/pending).
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic (xschem and SPICE netlists, estimated wire loads), made by
+CI's `signoff run signoff/westandby.toml` of this commit (reported in
+build/signoff/westandby/report.json) unless the run is named. Unmet and unbuilt items are in
+signoff/pending.
+
+| row | limit | figure | run |
+|---|---|---|---|
+| func_tt: march, FAST, tt, 1.08 / 1.32 V | 512 of 512 bits | FUNC_TT | macro_fast, tt |
+| func_fast: march, FAST, every corner | 512 bits | ss 1.08 V: the run stops ('timestep too small' at the header's turn-on); other corners: FUNC_FAST | macro_fast |
+| func_low: march, LOW, 0.95-1.05 V | 512 bits | not run: kept out of CI for time (`make low`) | - |
+| ret_hold: data after retention | 256 bits | 256 at ff and ss; RET_TT | macro_ret |
+| leak_ret: retention leakage, ff 1.32 V 85 C | 1.5 uA | 0.833 uA: columns 0.519, BLR bias 0.152, sequencer 0.069, reference column 0.067, header (all of VDDP) 0.025; VDDP settles at 27 mV | macro_ret, ff |
+| retention leakage, ss 1.08 V 0 C | - | 0.055 uA (VDDP 0.69 V, still falling at C dV/dt = 10.6 nA) | macro_ret, ss |
+| t_access_fast, ss 1.08 V, 0 / 85 C | 3.5 ns | not measured: the run stops at the header's turn-on at ss ('timestep too small') | macro_access_fast, ss |
+| t_access_low, ss 0.95 V, 0 / 85 C | 12 ns | not measured: the run stops at the header's turn-on at ss 0.95 V, 0 C | macro_access_low, ss |
+| read access, tt 1.08 V (development run) | - | 3.27 ns at 85 C, 3.41 ns at 0 C (first integration, reltol 1e-4, before the reference-column change) | macro_access_fast at tt, `signoff sim` |
+| rsnm: read SNM, worst of 40, tt 0.95 V | 70 mV | 186.0 mV (nominal 220.2) | cell_margins (docs/cell.md) |
+| write_margin: worst of 40, tt 0.95 V | 140 mV | 265.8 mV (writing 1 binds; nominal 314.0) | cell_margins (docs/cell.md) |
+| read_disturb: rise of the 0 node | 200 mV | 139.5 mV worst (ff 1.32 V); 61.7-113.8 mV elsewhere | column_read |
+| read margins at SAE (R1, R2) | - | ff 0.95 V: reading 1 118.9 mV, reading 0 743.3 mV; ff 1.32 V: 172.9 / 1155.5 mV (all 16 amps on DBL) | column_read, ff |
+| p_active: FAST 1.2 V 27 C | 500 uW | P_ACTIVE | macro_power, tt |
+| blr_divider | 200 nA | 122.6 nA at ff 1.32 V; 35.5-74.9 nA at tt and ss | blr_bias |
+| model_swing, bist_* | - | not built (third step of the plan) | - |
+
+Whole-macro run times, single-threaded, eight runs in parallel on 8 cores (CI's run): a FAST
+march (64 accesses) takes over 60 min against the plan's 10 min; macro_ret about 45 min at ff.
+CI's wall time: CI_WALL against the plan's 75 min. The LOW march (budget 15 min) is kept out of
+CI. Next levers: a lighter write driver (36 devices a column) and latch set, fewer events per
+access, and the convergence stop at ss, which also costs a run.
 
 ## Commands
 

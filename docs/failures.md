@@ -14,7 +14,7 @@
     state.
 - **The kit's .spiceinit, copied into a run folder, loaded no OSDI models.**
   - The simulations stopped with "Unknown model type psp103va".
-  - Cause: that .spiceinit builds its paths from $PDK, and the shell had PDK=sky130A.
+  - Cause: that .spiceinit builds its paths from $PDK, and the shell's PDK named another of the machine's kits.
   - Fix: benches and make targets write their own .spiceinit with the ihp-sg13g2 OSDI paths
     spelled out.
 
@@ -61,3 +61,10 @@
     the control block's arithmetic failed.
   - Fix: the decks measure inside .control, take the supply from v(vdd) and compare vectors
     there (`let ok = ok + (x gt 0.7*vddv)`).
+- **macro_fast at ss, 1.08 V stopped with 'timestep too small' at 338 ns, with the 0.5 ns step.**
+  - Seen in CI's run: the same node named (the bench's CLK buffer), about 190 ns after RET falls,
+    where the header's second stage turns on at the slow corner.
+  - Cause: not found yet. Not mended: the row func_fast stands in signoff/pending with this
+    reason. Next: a slower, staged turn-on of the large header (its gate ramped through a
+    resistive pull-down), and a run with the step halved around the turn-on to see whether the
+    stop is numerical or a real fast event.

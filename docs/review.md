@@ -14,10 +14,10 @@ configuration signoff/westandby.toml; CI's `signoff run` makes the same runs at 
 | R4 retention budget on the wrong blocks | off-current sweep first (`make ioff`, docs/ioff.md); WL drivers on VDDP with ISO clamps; header two-stacked and sized for average current with VDDP decap | docs/ioff.md; macro_ret prints the leakage of each block (columns, refcol, BLR bias, sequencer, header) | see RESULTS_R4 |
 | R5 writing 1 with a floating BLL; skewed corners | CMOS write drive on BLL and BLR with the precharge off; SW-SB sized against PR at sf 0.95 V 0 C | `make crossings-cell` (cell_margins at sf, fs, ss, ff, 0.95/1.32 V, 0/85 C): write margin 255.9 mV at sf 0.95 V 0 C nominal, 207.8 mV worst of 40 (docs/cell.md). A column write at sf and fs is not run yet: it comes with the corner work of the next step | open for the column write at sf/fs (signoff/pending: crossings) |
 | R6 write margin taken in the easy direction | write margin = the smaller of the BLL trip (BLR at VDD) and the BLR trip (BLL at VDD), both wordlines high; read SNM in the read condition, smaller lobe | cell_margins prints wm_bll_mv and wm_blr_mv; tests/test_margins.py gives unequal trips and lobes in both orders | writing 1 (BLR trip) binds at every corner run; tests pass |
-| R7 checkerboard alone doesn't test three address bits | march order up w(P); up (r P, w not P); down r(not P); Q sampled at logic thresholds before the next CLK rise | macro_fast and macro_low (benches/gen_macro.py); `make alias-run`: tests/faults/decoder_alias.patch (rows 2 and 6 selected together) through macro_fast at tt, recorded in docs/runs/decoder_alias.txt | see RESULTS_R7 |
+| R7 checkerboard alone doesn't test three address bits | march order up w(P); up (r P, w not P); down r(not P); Q sampled at logic thresholds before the next CLK rise | macro_fast (CI) and macro_low (`make low`), both written by benches/gen_macro.py; `make alias-run` applies tests/faults/decoder_alias.patch (rows 2 and 6 selected together) to a copy and runs macro_fast at tt, recording docs/runs/decoder_alias.txt | the march runs in CI (macro_fast, every corner). The alias run is built but has not been run yet: each macro_fast run takes about 50 min and the session's machine time went to CI (signoff/pending: alias_run) |
 | R8 CI time | pulsed latches, few-stage LOW tap, trtol=1 with no global max step beyond 0.5 ns, saved nodes only, idle time kept short | README table of each whole-macro run's time and CI's wall time | see RESULTS_R8 |
 | R9 divider current at the fast corner | rhigh divider of at least 13.4 Mohm at typical | blr_bias at every corner (CI) | see RESULTS_R9 |
-| C1 retention bench stored only zeros | macro_ret holds the all-zero pass for leakage, then the checkerboard and its inverse through RET, the first read exactly t_wake after RET falls; bits_ok is the worst pass | macro_ret prints ok0 (zeros), ok1 (checkerboard), ok2 (inverse) and bits_ok = the smallest | see RESULTS_C1 |
+| C1 retention bench stored only zeros | macro_ret keeps the all-zero pass for leakage; macro_ret_data holds the checkerboard and then its inverse through RET and reads them back, the first read exactly t_wake after RET falls; bits_ok is the worse pass | benches/macro_ret_data.sp, `make ret-data` | built, not run yet: kept out of CI for time (signoff/pending: ret_data) |
 | C2 RET rising close to a CLK edge | START = P and EN and not RET: an access that has started runs to DONE and ISO waits for BUSYC; once RET is high no access starts. A true mutual-exclusion element for the coincident case is not built, and no bench sweeps RET across a write's CLK edge yet | none yet | still open (signoff/pending: ret_clk_race) |
 | C3 sense amp firing in writes | SAE = tap AND RD (sae_delay): the sense amps fire only in reads; DONE times both | macro_fast checks, after each write that follows a read in the march, that Q still holds the word read (q_hold_ok, of 256, a row of the project's own, q_hold) | see RESULTS_C3 |
 | C4 retention current averaged before VDDP collapsed | macro_ret holds RET 400 us, averages over the last 99 us, and prints leak_ua only if C dV/dt on VDDP (25 pF) and on BLR_BIAS is under 1% of the 1.5 uA limit | macro_ret prints vddp_cdvdt_na and blr_cdvdt_na | see RESULTS_C4 |

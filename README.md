@@ -36,11 +36,12 @@ signoff/pending.
 
 | row | limit | figure | run |
 |---|---|---|---|
-| func_tt: march, FAST, tt, 1.08 / 1.32 V | 512 of 512 bits | FUNC_TT | macro_fast, tt |
-| func_fast: march, FAST, every corner | 512 bits | ss 1.08 V: the run stops ('timestep too small' at the header's turn-on); other corners: FUNC_FAST | macro_fast |
+| func_tt: march, FAST, tt, 1.08 / 1.32 V | 512 of 512 bits | 512 of 512 at 1.32 V; 1.08 V: FUNC_TT108 | macro_fast, tt |
+| func_fast: march, FAST, every corner | 512 bits | ss 1.08 V: the run stops ('timestep too small' at the header's turn-on); ff 1.08 and 1.32 V: 512 of 512; tt 1.32 V: 512 of 512; Q held through every write (q_hold_ok 256 of 256) in each of these runs | macro_fast |
 | func_low: march, LOW, 0.95-1.05 V | 512 bits | not run: kept out of CI for time (`make low`) | - |
-| ret_hold: data after retention | 256 bits | 256 at ff and ss; RET_TT | macro_ret |
+| ret_hold: data after retention | 256 bits | 256 of 256 at ff, ss and tt | macro_ret |
 | leak_ret: retention leakage, ff 1.32 V 85 C | 1.5 uA | 0.833 uA: columns 0.519, BLR bias 0.152, sequencer 0.069, reference column 0.067, header (all of VDDP) 0.025; VDDP settles at 27 mV | macro_ret, ff |
+| leak_ret_typ (stretch), tt 1.2 V 27 C | 0.2 uA | 0.099 uA | macro_ret, tt |
 | retention leakage, ss 1.08 V 0 C | - | 0.055 uA (VDDP 0.69 V, still falling at C dV/dt = 10.6 nA) | macro_ret, ss |
 | t_access_fast, ss 1.08 V, 0 / 85 C | 3.5 ns | not measured: the run stops at the header's turn-on at ss ('timestep too small') | macro_access_fast, ss |
 | t_access_low, ss 0.95 V, 0 / 85 C | 12 ns | not measured: the run stops at the header's turn-on at ss 0.95 V, 0 C | macro_access_low, ss |
@@ -54,7 +55,7 @@ signoff/pending.
 | model_swing, bist_* | - | not built (third step of the plan) | - |
 
 Whole-macro run times, single-threaded, eight runs in parallel on 8 cores (CI's run): a FAST
-march (64 accesses) takes over 60 min against the plan's 10 min; macro_ret about 45 min at ff.
+march (64 accesses) takes 63-75 min against the plan's 10 min; macro_ret about 45 min at ff.
 CI's wall time: CI_WALL against the plan's 75 min. The LOW march (budget 15 min) is kept out of
 CI. Next levers: a lighter write driver (36 devices a column) and latch set, fewer events per
 access, and the convergence stop at ss, which also costs a run.

@@ -83,7 +83,11 @@ series PMOS is off. The SR latch holds the value between reads.
 
 **refcol.**
 - DBL has the same precharge cell as BLL.
-- Sixteen dummy cell8t load it, with WL1, WL2 and BLR tied to VSS.
+- Sixteen dummy cells load it. In the repository they are written as what DBL sees of them: their
+  AR and AW drains, as two 16-finger NMOS with gates and sources at VSS, to save simulation time.
+  The column_read table below was run with sixteen full cell8t (WL1, WL2 and BLR at VSS). A rerun
+  with the two-device form at tt and ff (0.95 and 1.32 V) moved every figure by less than 0.8 mV:
+  dvref_mv 81.8 / 119.8 / 79.0 / 115.2, and read_ok 1 throughout.
 - A kit cparasitic of 21 fF models its wire.
 - CREF, a kit MIM of 3.4 x 3.4 um (about 17.9 fF), joins DBL to DWLB = not DWL, a kit inverter on
   VDD. While DWL is low both plates sit at VDD: the capacitor is discharged.

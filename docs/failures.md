@@ -68,3 +68,44 @@
     reason. Next: a slower, staged turn-on of the large header (its gate ramped through a
     resistive pull-down), and a run with the step halved around the turn-on to see whether the
     stop is numerical or a real fast event.
+
+## column, refcol and blr_bias
+
+- **The first sense amplifier did not decide at ss 0.95 V within 0.5 ns of SAE (read_ok 0).**
+  - Seen in column_read.
+  - Cause: with the input switches open, the input-pair gates hold only their own capacitance. As
+    the tail pulls the common source down, the gates follow it, from about 0.95 V to 0.45 V at
+    tt 0.95 V. The pair is then left near threshold, and the latch, with its 0.13 um NMOS, is
+    slow at 0.95 V.
+  - Fix, in two parts:
+    - Latch NMOS lengthened to 0.30 um. The lv threshold falls with length: 6x the current at
+      0.4 V drive at tt, 20x at ss.
+    - Kit MIM "lift" capacitors from the held gates to CKD, a copy of the tail clock two stages
+      later. They give the gates back what the common source takes.
+  - The column now reads at every corner run. The sense time is 0.61 ns at ss 1.08 V and 0.92 ns
+    at ss 0.95 V.
+- **The lift capacitors driven from CK itself raised the offset to about 25 mV sigma.**
+  - 6 of 40 samples fell outside +-40 mV (tt 1.2 V).
+  - Cause: CK rises before the tail conducts, and the common source floats. The capacitors lifted
+    the gates and the source together, 0.3-0.4 V above the sampled level, past the switches'
+    threshold.
+  - Fix: drive them from CKD, after the source has started to fall. The offset is now 9.45 mV
+    sigma at tt 1.2 V.
+- **A NAND SR latch on the StrongARM outputs made a state-dependent offset of more than 40 mV.**
+  - A ramp test read 0 with IN 42 mV above REF, because the latch still held 0.
+  - Cause: the NAND whose output is low holds an inverted channel under the Xp (or Xn) gate, and
+    the other does not. The node of the held side carried about 0.8 fF more and discharged later.
+  - Fix: inverters on Xp and Xn (equal loads whatever is held) feed an SR latch of two NOR2. The
+    hysteresis is now 1-3 mV at tt and ff.
+- **DBL rose 120 mV as SAE rose, leaving a reference of 42 mV (tt 0.95 V).**
+  - Cause: the sixteen input switches (0.5 um wide, at first) on DBL inject their gate charge as
+    SAE rises. A switch on BLL injects as much onto a seventh of the capacitance. The lifts that
+    followed (CK-driven lift capacitors turning the switches back on) added to it.
+  - Fix: minimum switches (0.15/0.13), CKD-driven lift, and CREF sized for the reference that the
+    amplifiers take at SAE. The step before SAE is 98-147 mV; the reference at SAE is 79-124 mV.
+- **Sense-amplifier offset at ff 1.32 V is 13.1 mV sigma, above the 12 mV target. Not mended.**
+  - Runs: 40 samples, against 6.8-10.0 mV at the other corners run.
+  - Cause: the latch NMOS dominates (15.9 mV with their mismatch alone). With the gates lifted,
+    the pair's integration gain at high VDD is low.
+  - Tried without success: tail 1 and 4 um, pair 3.0/0.45, pair 4.0/0.30, latch NMOS 2.0/0.5.
+  - Kept as an open item. The read-1 margin there is 146 mV, which is 11 sigma.

@@ -36,15 +36,15 @@ signoff/pending.
 
 | row | limit | figure | run |
 |---|---|---|---|
-| func_tt: march, FAST, tt, 1.08 / 1.32 V | 512 of 512 bits | 512 of 512 at 1.32 V; 1.08 V: FUNC_TT108 | macro_fast, tt |
+| func_tt: march, FAST, tt, 1.08 / 1.32 V | 512 of 512 bits | 512 of 512 at 1.08 V and at 1.32 V | macro_fast, tt |
 | func_fast: march, FAST, every corner | 512 bits | ss 1.08 V: the run stops ('timestep too small' at the header's turn-on); ff 1.08 and 1.32 V: 512 of 512; tt 1.32 V: 512 of 512; Q held through every write (q_hold_ok 256 of 256) in each of these runs | macro_fast |
 | func_low: march, LOW, 0.95-1.05 V | 512 bits | not run: kept out of CI for time (`make low`) | - |
 | ret_hold: data after retention | 256 bits | 256 of 256 at ff, ss and tt | macro_ret |
 | leak_ret: retention leakage, ff 1.32 V 85 C | 1.5 uA | 0.833 uA: columns 0.519, BLR bias 0.152, sequencer 0.069, reference column 0.067, header (all of VDDP) 0.025; VDDP settles at 27 mV | macro_ret, ff |
 | leak_ret_typ (stretch), tt 1.2 V 27 C | 0.2 uA | 0.099 uA | macro_ret, tt |
 | retention leakage, ss 1.08 V 0 C | - | 0.055 uA (VDDP 0.69 V, still falling at C dV/dt = 10.6 nA) | macro_ret, ss |
-| t_access_fast, ss 1.08 V, 0 / 85 C | 3.5 ns | not measured: the run stops at the header's turn-on at ss ('timestep too small') | macro_access_fast, ss |
-| t_access_low, ss 0.95 V, 0 / 85 C | 12 ns | not measured: the run stops at the header's turn-on at ss 0.95 V, 0 C | macro_access_low, ss |
+| t_access_fast, ss 1.08 V, 0 / 85 C | 3.5 ns | 85 C: 4.27 ns (missed); 0 C: not measured, the run stops at the header's turn-on ('timestep too small') | macro_access_fast, ss |
+| t_access_low, ss 0.95 V, 0 / 85 C | 12 ns | 85 C: 8.53 ns; 0 C: not measured, the run stops at the header's turn-on | macro_access_low, ss |
 | read access, tt 1.08 V (development run) | - | 3.27 ns at 85 C, 3.41 ns at 0 C (first integration, reltol 1e-4, before the reference-column change) | macro_access_fast at tt, `signoff sim` |
 | rsnm: read SNM, worst of 40, tt 0.95 V | 70 mV | 186.0 mV (nominal 220.2) | cell_margins (docs/cell.md) |
 | write_margin: worst of 40, tt 0.95 V | 140 mV | 265.8 mV (writing 1 binds; nominal 314.0) | cell_margins (docs/cell.md) |

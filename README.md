@@ -37,7 +37,7 @@ signoff/pending.
 | row | limit | figure | run |
 |---|---|---|---|
 | func_tt: march, FAST, tt, 1.08 / 1.32 V | 512 of 512 bits | 512 of 512 at 1.08 V and at 1.32 V | macro_fast, tt |
-| func_fast: march, FAST, every corner | 512 bits | ss 1.08 V: the run stops ('timestep too small' at the header's turn-on); ff 1.08 and 1.32 V: 512 of 512; tt 1.32 V: 512 of 512; Q held through every write (q_hold_ok 256 of 256) in each of these runs | macro_fast |
+| func_fast: march, FAST, every corner | 512 bits | ss 1.08 V: the run stops ('timestep too small' at the header's turn-on); ff 1.08 and 1.32 V, ss 1.32 V and tt: 512 of 512; Q held through every write (q_hold_ok 256 of 256) in each of these runs | macro_fast |
 | func_low: march, LOW, 0.95-1.05 V | 512 bits | not run: kept out of CI for time (`make low`) | - |
 | ret_hold: data after retention | 256 bits | 256 of 256 at ff, ss and tt | macro_ret |
 | leak_ret: retention leakage, ff 1.32 V 85 C | 1.5 uA | 0.833 uA: columns 0.519, BLR bias 0.152, sequencer 0.069, reference column 0.067, header (all of VDDP) 0.025; VDDP settles at 27 mV | macro_ret, ff |
@@ -50,13 +50,13 @@ signoff/pending.
 | write_margin: worst of 40, tt 0.95 V | 140 mV | 265.8 mV (writing 1 binds; nominal 314.0) | cell_margins (docs/cell.md) |
 | read_disturb: rise of the 0 node | 200 mV | 139.5 mV worst (ff 1.32 V); 61.7-113.8 mV elsewhere | column_read |
 | read margins at SAE (R1, R2) | - | ff 0.95 V: reading 1 118.9 mV, reading 0 743.3 mV; ff 1.32 V: 172.9 / 1155.5 mV (all 16 amps on DBL) | column_read, ff |
-| p_active: FAST 1.2 V 27 C | 500 uW | P_ACTIVE | macro_power, tt |
+| p_active: FAST 1.2 V 27 C | 500 uW | 357.8 uW (64 of 64 bits read right in the same run) | macro_power, tt |
 | blr_divider | 200 nA | 122.6 nA at ff 1.32 V; 35.5-74.9 nA at tt and ss | blr_bias |
 | model_swing, bist_* | - | not built (third step of the plan) | - |
 
 Whole-macro run times, single-threaded, eight runs in parallel on 8 cores (CI's run): a FAST
 march (64 accesses) takes 63-75 min against the plan's 10 min; macro_ret about 45 min at ff.
-CI's wall time: CI_WALL against the plan's 75 min. The LOW march (budget 15 min) is kept out of
+CI's wall time: 82 min (.ci/run on a clean clone, 516 CPU-minutes) against the plan's 75 min. The LOW march (budget 15 min) is kept out of
 CI. Next levers: a lighter write driver (36 devices a column) and latch set, fewer events per
 access, and the convergence stop at ss, which also costs a run.
 

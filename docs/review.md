@@ -19,5 +19,5 @@ configuration signoff/westandby.toml; CI's `signoff run` makes the same runs at 
 | R9 divider current at the fast corner | rhigh divider of at least 13.4 Mohm at typical | blr_bias at every corner (CI) | blr_bias: 122.6 nA at ff 1.32 V (limit 200), 35.5-74.9 nA at tt and ss |
 | C1 retention bench stored only zeros | macro_ret keeps the all-zero pass for leakage; macro_ret_data holds the checkerboard and then its inverse through RET and reads them back, the first read exactly t_wake after RET falls; bits_ok is the worse pass | benches/macro_ret_data.sp, `make ret-data` | built, not run yet: kept out of CI for time (signoff/pending: ret_data) |
 | C2 RET rising close to a CLK edge | START = P and EN and not RET: an access that has started runs to DONE and ISO waits for BUSYC; once RET is high no access starts. A true mutual-exclusion element for the coincident case is not built, and no bench sweeps RET across a write's CLK edge yet | none yet | still open (signoff/pending: ret_clk_race) |
-| C3 sense amp firing in writes | SAE = tap AND RD (sae_delay): the sense amps fire only in reads; DONE times both | macro_fast checks, after each write that follows a read in the march, that Q still holds the word read (q_hold_ok, of 256, a row of the project's own, q_hold) | q_hold_ok 256 of 256 in macro_fast at tt 1.32 V and ff 1.08 / 1.32 V; the run at ss 1.08 V stops in ngspice (pending) |
+| C3 sense amp firing in writes | SAE = tap AND RD (sae_delay): the sense amps fire only in reads; DONE times both | macro_fast checks, after each write that follows a read in the march, that Q still holds the word read (q_hold_ok, of 256, a row of the project's own, q_hold) | q_hold_ok 256 of 256 in macro_fast at tt and ff (1.08 and 1.32 V) and ss 1.32 V; the run at ss 1.08 V stops in ngspice (pending) |
 | C4 retention current averaged before VDDP collapsed | macro_ret holds RET 400 us, averages over the last 99 us, and prints leak_ua only if C dV/dt on VDDP (25 pF) and on BLR_BIAS is under 1% of the 1.5 uA limit | macro_ret prints vddp_cdvdt_na and blr_cdvdt_na | at ff VDDP settles at 27 mV (C dV/dt 0 nA over the window), BLR_BIAS at 0.80 V; at ss VDDP is at 0.69 V with C dV/dt 10.6 nA, under the 15 nA bound, so leak_ua is printed at every corner |

@@ -55,7 +55,7 @@ signoff/pending.
 | model_swing, bist_* | - | not built (third step of the plan) | - |
 
 Whole-macro run times, single-threaded, eight runs in parallel on 8 cores (CI's run): a FAST
-march (64 accesses) takes 63-75 min against the plan's 10 min; macro_ret about 45 min at ff.
+march (64 accesses) takes 63-75 min against the plan's 10 min; macro_ret 45-55 min.
 CI's wall time: 82 min (.ci/run on a clean clone, 516 CPU-minutes) against the plan's 75 min. The LOW march (budget 15 min) is kept out of
 CI. Next levers: a lighter write driver (36 devices a column) and latch set, fewer events per
 access, and the convergence stop at ss, which also costs a run.

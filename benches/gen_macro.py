@@ -58,7 +58,6 @@ class Sequence:
         self.timed = []        # (clk rise time, expected word) for access timing
         self.t = T_RET_OFF + T_WAKE
         self.set(T_RET_OFF, RET=0)
-        self.windows = {}
 
     def set(self, t, **levels):
         for pin, level in levels.items():
@@ -88,10 +87,6 @@ class Sequence:
     def idle(self, cycles=1):
         self.set(self.t - self.period / 2, EN=0)
         self.t += cycles * self.period
-
-    def wait_until(self, t):
-        self.set(self.t - self.period / 2, EN=0)
-        self.t = max(self.t, t)
 
     def ret(self, hold, wake=T_WAKE):
         """RET high for `hold` after the last access, then low; next access `wake` later."""
@@ -249,7 +244,7 @@ def deck_ret(data=False):
         passes.append((name, first, on, off))
     seq.idle()
     tstop = seq.t
-    _, _, on0, off0 = passes[0]
+    off0 = passes[0][3]
     avg_from, avg_to = off0 - AVG_WINDOW - 1e-6, off0 - 1e-6
     if data:
         lines = header("macro_ret_data", "whole macro, data through retention: the checkerboard and then its "

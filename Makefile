@@ -20,7 +20,14 @@ tt: netlists
 benches:
 	$(PYTHON) benches/gen_macro.py
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/netlist/column.spice
+
+# The column slice with its leaf cells in one file: the schematic that signoff/column.toml compares
+# the drawn slice with (xschem comments out the .subckt lines of a top-level netlist).
+COLUMN_LEAVES := cell8t precharge write_driver sense_amp
+build/netlist/column.spice: design/column.spice $(patsubst %,build/netlist/%.spice,$(COLUMN_LEAVES))
+	{ for c in $(COLUMN_LEAVES); do sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlist/$$c.spice; done; \
+	  cat design/column.spice; } > $@
 
 # xschem needs a ~/.xschem folder, or some runs exit 1 with no netlist.
 build/netlist/%.spice: design/%.sch

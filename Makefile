@@ -49,7 +49,7 @@ clean:
 # Off-current per um of lv MOS against L (single and two-stacked) and one cell8t's retention
 # leakage, at ff 1.32 V 85 C and tt 1.2 V 27 C: benches/ioff.sp, a plain ngspice deck run outside
 # signoff, one run folder a corner under build/ioff/ (corner.inc holds the kit's .lib line, .temp
-# and vdd; .spiceinit the kit's OSDI libraries). Writes docs/ioff.md.
+# and vdd; .spiceinit the kit's OSDI libraries). Writes doc/ioff.md.
 IOFF_CORNERS := ff:1.32:85 tt:1.2:27
 KIT_OSDI := $(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/osdi
 .PHONY: ioff crossings-cell
@@ -68,10 +68,10 @@ ioff: build/netlist/cell8t.spice benches/ioff.sp benches/ioff_doc.py
 	    echo "ngspice reported an error: $$d/ioff.log"; exit 1; fi; \
 	  logs="$$logs $$name:$$vdd:$$temp:$$d/ioff.log"; \
 	done; \
-	$(PYTHON) benches/ioff_doc.py docs/ioff.md $$logs
-	@echo "wrote docs/ioff.md"
+	$(PYTHON) benches/ioff_doc.py doc/ioff.md $$logs
+	@echo "wrote doc/ioff.md"
 
-# Crossings of the cell (outside CI, results recorded in docs/cell.md): cell_margins, nominal (no
+# Crossings of the cell (outside CI, results recorded in doc/cell.md): cell_margins, nominal (no
 # mismatch), at sf and fs (writing 1 against PR: sf, 0.95 V, 0 C binds), slow-cold and fast-hot,
 # at both supply ends, through signoff with a configuration that adds the skewed corners.
 CROSS_CELL := build/crossings/cell
@@ -105,11 +105,11 @@ rowdec-check: netlists
 
 # Recorded run (design review R7): the decoder-alias patch (rows 2 and 6 selected together),
 # applied to a copy of the project, through macro_fast at tt, 1.2 V. The product is not touched.
-# The result is kept in docs/runs/decoder_alias.txt (what signoff printed, and the time it took).
+# The result is kept in doc/runs/decoder_alias.txt (what signoff printed, and the time it took).
 ALIAS := build/alias
 .PHONY: alias-run
 alias-run: netlists
-	rm -rf $(ALIAS) && mkdir -p $(ALIAS)/build docs/runs
+	rm -rf $(ALIAS) && mkdir -p $(ALIAS)/build doc/runs
 	cp -r design benches signoff Makefile $(ALIAS)/
 	cp -r build/netlist $(ALIAS)/build/
 	cd $(ALIAS) && patch -p1 < $(CURDIR)/tests/faults/decoder_alias.patch
@@ -117,14 +117,53 @@ alias-run: netlists
 	  echo "# signoff sim signoff/westandby.toml macro_fast --corner tt --at vdd=1.2, schematic"; \
 	  /usr/bin/time -f "# wall time %e s" signoff sim signoff/westandby.toml macro_fast --corner tt --at vdd=1.2 \
 	    --out build/out 2>&1 | grep -v "=.*ok_\|hold_[0-9]" ; \
-	  grep -hE "^(bits_ok|q_hold_ok) = " build/out/spec/macro_fast/*/run.log; } > $(CURDIR)/docs/runs/decoder_alias.txt 2>&1
-	cat docs/runs/decoder_alias.txt
+	  grep -hE "^(bits_ok|q_hold_ok) = " build/out/spec/macro_fast/*/run.log; } > $(CURDIR)/doc/runs/decoder_alias.txt 2>&1
+	cat doc/runs/decoder_alias.txt
 
-# Whole-macro runs kept out of CI for time (signoff/pending): the march in LOW mode at tt, 0.95 V,
-# and the data passes through retention (checkerboard and inverse) at tt. Each takes about an hour.
-.PHONY: low ret-data
+# The march in LOW mode at tt, 0.95 V, alone (CI runs it at every corner).
+.PHONY: low
 low: netlists
-	signoff sim benches/extra.toml macro_low --corner tt --at vdd=0.95 --out build/low
+	signoff sim signoff/westandby.toml macro_low --corner tt --at vdd=0.95 --out build/low
 
-ret-data: netlists
-	signoff sim benches/extra.toml macro_ret_data --corner tt --out build/ret-data
+# Step check: a whole-macro bench at tt 1.2 V as committed and again with trtol and the largest
+# step halved; doc/runs/step_check.txt keeps both runs' figures (bits must not move, timing by
+# less than 1%).
+STEP_BENCHES ?= macro_access_fast
+STEP := build/step
+.PHONY: step-check step-check-report
+step-check: netlists
+	@rm -rf $(STEP) && mkdir -p $(STEP)
+	@{ echo 'include = "$(CURDIR)/signoff/westandby.limits.toml"'; sed -n '/^\[library\]/,/^options/p' signoff/westandby.toml; } > $(STEP)/step.toml
+	@for b in $(STEP_BENCHES); do \
+	  sed -e 's/^\(\.options method=trap klu\) trtol=1$$/\1 trtol=0.5/' \
+	      -e 's/^tran 0.5000n \([0-9.]*n\) 0 0.5000n$$/tran 0.2500n \1 0 0.2500n/' benches/$$b.sp > $(STEP)/$${b}_tight.sp; \
+	  printf '[[bench]]\nname = "%s"\ndeck = "benches/%s.sp"\nminutes = 120\n[[bench]]\nname = "%s_tight"\ndeck = "$(STEP)/%s_tight.sp"\nminutes = 120\n' $$b $$b $$b $$b >> $(STEP)/step.toml; \
+	done
+	@for b in $(STEP_BENCHES); do for v in $$b $${b}_tight; do \
+	  /usr/bin/time -f "wall time %e s" -o $(STEP)/$$v.time signoff sim $(STEP)/step.toml $$v --corner tt --at vdd=1.2 --at temp=27 --out $(STEP)/$$v > $(STEP)/$$v.txt 2>&1; \
+	done; done
+	$(MAKE) step-check-report
+
+step-check-report:
+	@mkdir -p doc/runs
+	@{ echo "# make step-check: tt, 1.2 V, 27 C, schematic; each bench as committed and tightened"; \
+	  for b in $(STEP_BENCHES); do for v in $$b $${b}_tight; do \
+	    f=$$(ls $(STEP)/$$v/spec/*/*/run.sp | head -1); \
+	    echo "$$v: $$(grep -h '^\.options method\|^tran' $$f | tr '\n' ' ')"; \
+	    grep -hE '^(bits_ok|q_hold_ok|t_access_ns|p_active_uw|leak_ua) = ' $$(dirname $$f)/run.log | sed "s/^/$$v: /"; \
+	    sed "s/^/$$v: /" $(STEP)/$$v.time; \
+	  done; done; } > doc/runs/step_check.txt
+	cat doc/runs/step_check.txt
+
+# RET against a write's CLK edge (design review F6, case C2): benches/ret_edge.sp at tt with RET
+# rising tret after the CLK rise, in steps; doc/runs/ret_edge.txt keeps the result.
+RET_EDGE_STEPS ?= -0.3,0,0.3,0.35,0.4,0.5,1.0,2.0
+.PHONY: ret-edge
+ret-edge: netlists
+	@rm -rf build/ret_edge && mkdir -p build/ret_edge doc/runs
+	@{ echo 'include = "$(CURDIR)/signoff/westandby.limits.toml"'; sed -n '/^\[library\]/,/^options/p' signoff/westandby.toml; \
+	   printf '[[bench]]\nname = "ret_edge"\ndeck = "benches/ret_edge.sp"\nminutes = 60\n'; } > build/ret_edge/edge.toml
+	{ echo "# make ret-edge: benches/ret_edge.sp, tt 1.2 V 27 C, schematic, tret = $(RET_EDGE_STEPS) ns"; \
+	  signoff sim build/ret_edge/edge.toml ret_edge --corner tt --at tret=$(RET_EDGE_STEPS) -j 4 --out build/ret_edge/out 2>&1 \
+	    | grep -v "^Not a sign-off" | sed 's/word_[0-9]*=[^,]*, //g'; } > doc/runs/ret_edge.txt
+	cat doc/runs/ret_edge.txt

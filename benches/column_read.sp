@@ -13,8 +13,8 @@ westandby-sram column_read: the column slice writing and reading both data value
 * bll_dip_mv (read of 1) and dbl_dip_mv (worst of both reads): drop within 0.3 ns after SAE crosses
 * VDD/2; margin1_mv = V(BLL) - V(DBL) at SAE reading 1; margin0_mv = V(DBL) - V(BLL) at SAE reading
 * 0; dvref_mv = VDD - V(DBL) at SAE (the reference as the amplifiers take it), dvstep_mv = the same
-* 0.1 ns before SAE crosses VDD/2 (the step that CREF makes, before the sixteen input switches' gate
-* charge lifts DBL as SAE rises); swing0_mv = VDD - V(BLL) at SAE reading 0; read_ok = 1 if DOUT was 1 after
+* 0.1 ns before SAE crosses VDD/2 (the step that CREF makes); swing0_mv = VDD - V(BLL) at SAE reading 0;
+* sense_ps = SAE 50 % to the amplifier's OUT 50 %, the slower read; read_ok = 1 if DOUT was 1 after
 * the read of 1 and through the write that follows, and 0 after the read of 0.
 .options trtol=1
 .include design/column.spice
@@ -23,8 +23,8 @@ westandby-sram column_read: the column slice writing and reading both data value
 * cycle starts (ns): write 1, read, write 0, read
 .param tw1=1n tr1=4n tw0=7.5n tr0=10.5n
 * write: WEN/DIN +0.1 ns, WL1/WL2 from +0.3 ns for 1 ns, WEN low +1.5 ns, PCB low +1.6 ns
-* read: WL1/DWL +0.2 ns, SAE +0.2 ns + tsae, WL1/DWL low 0.3 ns after SAE (the amplifier's inputs are
-* isolated by then), PCB and SAE low 1.2 ns after SAE (time for the slowest decision, ss 0.95 V)
+* read: WL1/DWL +0.2 ns, SAE +0.2 ns + tsae, WL1/DWL low 0.3 ns after SAE, PCB and SAE low 1.2 ns
+* after SAE (time for the slowest decision, ss 0.95 V)
 .param trs1={tr1+0.2n+tsae} trs0={tr0+0.2n+tsae}
 
 VDD vdd 0 {vdd}
@@ -170,7 +170,7 @@ XS15 bl15 dbl sae so15 vddp 0 sense_amp
 .ic v(xk14.q)=0 v(xk14.qb)={vdd}
 .ic v(xk15.q)={vdd} v(xk15.qb)=0
 
-.save v(vdd) v(sae) v(wl1_0) v(dbl) v(dout) v(xcol.bll) v(xcol.xc0.q) v(xcol.xc0.qb)
+.save v(vdd) v(sae) v(wl1_0) v(dbl) v(dout) v(xcol.bll) v(xcol.xc0.q) v(xcol.xc0.qb) v(xcol.so)
 
 .control
 set num_threads=1
@@ -242,11 +242,24 @@ if ok > 0
   let dvref_mv = 1000 * (vdd1 - dbl1)
   let dvstep_mv = 1000 * (vdd1 - dblp1)
   let swing0_mv = 1000 * (vdd0 - bll0)
+  let son = v(xcol.so)/vn
+  let to1 = -1
+  let to0 = -1
+  meas tran to1 when son=0.5 rise=1 td=$&ts1
+  meas tran to0 when son=0.5 fall=1 td=$&ts0
+  let sense_ps = 1e12 * (to1 - ts1)
+  if to0 - ts0 > to1 - ts1
+    let sense_ps = 1e12 * (to0 - ts0)
+  end
+  if to1 < ts1 | to0 < ts0
+    echo "column_read: the amplifier's output did not switch"
+    let sense_ps = 9999
+  end
   let read_ok = 0
   if dq1 > 0.5 * vdd1 & dqh > 0.5 * vdd1 & dq0 < 0.5 * vdd1
     let read_ok = 1
   end
-  print disturb_mv bll_dip_mv dbl_dip_mv margin1_mv margin0_mv dvref_mv dvstep_mv swing0_mv read_ok
+  print disturb_mv bll_dip_mv dbl_dip_mv margin1_mv margin0_mv dvref_mv dvstep_mv swing0_mv sense_ps read_ok
 end
 .endc
 .end

@@ -1,4 +1,4 @@
-"""Writes docs/ioff.md from the ioff runs (make ioff): the rows that benches/ioff.sp echoes.
+"""Writes doc/ioff.md from the ioff runs (make ioff): the rows that benches/ioff.sp echoes.
 
 usage: python3 benches/ioff_doc.py OUT.md NAME:VDD:TEMP:LOG ...
 Fails (exit 1) on a missing log or a missing or garbled row.

@@ -7,10 +7,10 @@ E {}
 T {cell8t: dual-wordline 8T retention cell (MOS form of the tunnel-FET cell, Makosiej 2016, Section 2).
 Read: WL1 alone, single-ended on BLL through AR. Write: WL1 and WL2, BLL = D, BLR = not D.
 Leakier state Q=0: PL, NR, AR and AW are off with the whole supply across them.
-Sizes from the off-current sweep (benches/ioff.sp, docs/ioff.md): the lv NMOS leaks least at
+Sizes from the off-current sweep (benches/ioff.sp, doc/ioff.md): the lv NMOS leaks least at
 L = 0.13 um (its threshold falls with L) and, at that L, at W = 0.2 um (0.43 nA at ff 1.32 V
 85 C against 0.53 nA at W = 0.15 or 0.30); the lv PMOS leaks 6x less at L = 0.5 than at 0.13.
-Measured by cell_margins (tt 0.95 V, schematic): RSNM 220 mV, write margin 314 mV (docs/cell.md).} 0 -520 0 0 0.3 0.3 {}
+Measured by cell_margins (tt 0.95 V, schematic): RSNM 220 mV, write margin 314 mV (doc/cell.md).} 0 -520 0 0 0.3 0.3 {}
 T {PL 0.15/0.50: long L cuts its off-current 6x; weak pull-up,
 so AR+AW win a write of 0} -40 -180 0 0 0.2 0.2 {}
 T {NL 0.50/0.13: read stability, NL/AR = 2.5: read rise of Q

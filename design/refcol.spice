@@ -10,13 +10,12 @@
 * floats there (precharge off, dummy wordlines off), so it never collapses, however long the LOW
 * tap. At DWL falling, DWLB returns to VDD and gives the charge back.
 *
-* dV_ref: CDBL is about 150 fF (taken from the step that column_read measures: sixteen
-* sense-amplifier REF inputs with their input-pair gates and gate-lift capacitors through the open
-* switches, about 120 fF; wire 21 fF; dummy cells and precharge about 6 fF), so CREF = 3.4 x 3.4 um
-* (about 17.9 fF) steps DBL down by about 10.5 % of VDD (100 mV at 0.95 V, 140 mV at 1.32 V). As
-* SAE rises the sixteen input switches give back about a fifth of it, so the amplifiers take a
-* reference of 80 mV at 0.95 V and 115-120 mV at 1.32 V (column_read, dvref_mv). A 30 % error in
-* CDBL moves dV_ref by -21 % / +39 %; docs/column.md checks both margins against that.
+* dV_ref: CDBL is about 305 fF at 0.95 V and 270 fF at 1.32 V (taken from the step that column_read
+* measures at tt: sixteen sense-amplifier REF inputs, each an 8/0.3 pair gate and an 11 fF balance
+* capacitor; wire 21 fF; dummy cells and precharge about 6 fF), so CREF = 4.2 x 4.2 um (about
+* 26 fF) steps DBL down by 72-77 mV at 0.95 V and 115-119 mV at 1.32 V. The amplifiers' pair gates
+* sit on DBL with no switch, so nothing lifts DBL as SAE rises; their kick at SAE moves BLL and DBL
+* alike.
 * DWL is a VDDP net clamped to 0 in RET by the row decoder; everything here runs on VDD, so in RET
 * DWLB = VDD and CREF stays discharged.
 *
@@ -31,6 +30,6 @@ XPC DBL PCB VDD precharge
 XDAR DBL VSS VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=16 m=1 as=1.088p ad=1.088p ps=17.28u pd=17.28u
 XDAW DBL VSS VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=16 m=1 as=1.088p ad=1.088p ps=17.28u pd=17.28u
 XINV DWLB DWL VDD VSS sg13g2_inv_1
-XCREF DBL DWLB cap_cmim w=3.4e-6 l=3.4e-6 m=1
+XCREF DBL DWLB cap_cmim w=4.2e-6 l=4.2e-6 m=1
 XWIRE DBL VSS cparasitic c=21f
 .ends refcol

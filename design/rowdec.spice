@@ -1,17 +1,4 @@
-* rowdec: row decoder with two static wordline drivers per row, and the dummy row, all on VDDP.
-* Ports: A0 A1 A2 A3 ACT WR ISO WL1_0..WL1_15 WL2_0..WL2_15 DWL VDDP VSS
-*   A0..A3, ACT, WR: VDDP logic from the control (latched address, access pulse, write access).
-*   ISO: VDD-level isolation; at 1 every WL and DWL is held at 0 by its own NMOS whatever VDDP does.
-* Row r = 4*j + k is selected by predecoded lines P0_k (A1 A0 = k) and P1_j (A3 A2 = j).
-* WL1_r = row AND ACT (reads and writes); WL2_r = row AND ACT AND WR (writes only).
-* WRB is taken from NAND2(ACT, WR) rather than from WR alone, so that WL2 stays inside the ACT pulse
-* whatever WR does between accesses (ACT is raised only after the address and WR have settled).
-* DWL: a dummy row that is always selected, so it rises with ACT on every access through the same
-* ACTB line and the same NOR3 as a WL1, under the same load (16 gate loads and the same wire).
-* Wire estimate (the kit's Magic extraction table, metal2 0.2 um wide between neighbours at minimum
-* spacing: 4 aF/um area + 70 fringe + 80 sidewall, rounded up to 0.2 fF/um for poly stubs and vias):
-* a WL crosses 16 cells of about 3 um pitch, 48 um -> 10 fF; each predecoded line, ACTB and WRB run
-* the 16-row height of the decoder, taken as the same 48 um -> 10 fF.
+* rowdec: row decoder, two static wordline drivers a row, and the dummy row, on VDDP
 .subckt rowdec A0 A1 A2 A3 ACT WR ISO
 + WL1_0 WL1_1 WL1_2 WL1_3 WL1_4 WL1_5 WL1_6 WL1_7 WL1_8 WL1_9 WL1_10 WL1_11 WL1_12 WL1_13 WL1_14 WL1_15
 + WL2_0 WL2_1 WL2_2 WL2_3 WL2_4 WL2_5 WL2_6 WL2_7 WL2_8 WL2_9 WL2_10 WL2_11 WL2_12 WL2_13 WL2_14 WL2_15

@@ -1,16 +1,4 @@
-* westandby_sram: the 16-word x 16-bit retention SRAM macro (top level).
-*
-*   westandby_sram VDD VSS CLK EN WE A0..A3 D0..D15 Q0..Q15 SPEED RET
-*
-* westandby_core is the same macro with the always-on supply split by block, so that a retention
-* bench can meter the leakage of each block (VDDC: the 16 columns, array and bitline periphery;
-* VDDR: the reference column; VDDB: the BLR bias; VDDS: the retention sequencer; VDDH: the
-* header, which carries all of VDDP's current). westandby_sram ties them into one VDD pin.
-*
-* Wire loads are estimates from the floor plan (16 columns of about 4 um pitch, the control and
-* decoder at one side): each control net that runs along all 16 columns (PCB, WEN, SAE, ISO,
-* ISOB) carries about 120 um of Metal2 at about 0.17 fF/um, 20 fF, as the kit's cparasitic; each
-* latched data line about 10 fF.
+* westandby_sram: the 16 x 16 retention SRAM macro
 .subckt westandby_sram VDD VSS CLK EN WE A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 SPEED RET
@@ -19,6 +7,8 @@ Xcore VDD VDD VDD VDD VDD VSS CLK EN WE A0 A1 A2 A3
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 SPEED RET westandby_core
 .ends westandby_sram
 
+* the same macro with its always-on supply split by block, for the retention bench: VDDC columns,
+* VDDR reference column, VDDB BLR bias, VDDS sequencer, VDDH header (all of VDDP's current)
 .subckt westandby_core VDDC VDDR VDDB VDDS VDDH VSS CLK EN WE A0 A1 A2 A3
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 SPEED RET
@@ -46,7 +36,8 @@ Xsae DWL SPD RD SAE DONE VDDP VSS sae_delay
 Xref DWL PCB DBL VDDR VSS refcol
 Xbias VDDB VSS BLR_BIAS blr_bias
 
-* wire loads on the long control nets
+* wire estimates: a control line along the 16 columns (about 120 um of Metal2), 20 fF; a latched
+* data line, 10 fF
 XCpcb PCB VSS cparasitic c=20f
 XCwen WEN VSS cparasitic c=20f
 XCsae SAE VSS cparasitic c=20f

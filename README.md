@@ -46,8 +46,8 @@ signoff/pending.
 | t_access_fast, ss 1.08 V, 0 / 85 C | 3.5 ns | 85 C: 4.27 ns (missed); 0 C: not measured, the run stops at the header's turn-on ('timestep too small') | macro_access_fast, ss |
 | t_access_low, ss 0.95 V, 0 / 85 C | 12 ns | 85 C: 8.53 ns; 0 C: not measured, the run stops at the header's turn-on | macro_access_low, ss |
 | read access, tt 1.08 V (development run) | - | 3.27 ns at 85 C, 3.41 ns at 0 C (first integration, reltol 1e-4, before the reference-column change) | macro_access_fast at tt, `signoff sim` |
-| rsnm: read SNM, worst of 40, tt 0.95 V | 70 mV | 186.0 mV (nominal 220.2) | cell_margins (docs/cell.md) |
-| write_margin: worst of 40, tt 0.95 V | 140 mV | 265.8 mV (writing 1 binds; nominal 314.0) | cell_margins (docs/cell.md) |
+| rsnm: read SNM, worst of 40, tt 0.95 V | 70 mV | 186.0 mV (nominal 220.2) | cell_margins (doc/cell.md) |
+| write_margin: worst of 40, tt 0.95 V | 140 mV | 265.8 mV (writing 1 binds; nominal 314.0) | cell_margins (doc/cell.md) |
 | read_disturb: rise of the 0 node | 200 mV | 139.5 mV worst (ff 1.32 V); 61.7-113.8 mV elsewhere | column_read |
 | read margins at SAE (R1, R2) | - | ff 0.95 V: reading 1 118.9 mV, reading 0 743.3 mV; ff 1.32 V: 172.9 / 1155.5 mV (all 16 amps on DBL) | column_read, ff |
 | p_active: FAST 1.2 V 27 C | 500 uW | 357.8 uW (64 of 64 bits read right in the same run) | macro_power, tt |
@@ -71,9 +71,9 @@ signoff/pending.
     make test      # the tests (pytest: the margin extraction)
 
 Others: `make signoff` (the whole sign-off, as CI runs it), `make benches` (rewrite the generated
-whole-macro decks), `make ioff` (the off-current table, docs/ioff.md), `make crossings-cell`
+whole-macro decks), `make ioff` (the off-current table, doc/ioff.md), `make crossings-cell`
 (the cell at the skewed corners), `make rowdec-check` (decoder and delay), `make alias-run` (the
-decoder-alias run of design review R7, docs/runs/decoder_alias.txt). CI is `.ci/run`.
+decoder-alias run of design review R7, doc/runs/decoder_alias.txt). CI is `.ci/run`.
 
 ## Layout of the repository
 
@@ -84,7 +84,7 @@ decoder-alias run of design review R7, docs/runs/decoder_alias.txt). CI is `.ci/
     model/     product Python: margins.py (butterfly and write-trip extraction)
     tests/     pytest tests; cases/ (inputs the project writes), faults/ (deliberate test bugs)
     signoff/   westandby.toml, westandby.limits.toml (the specification's locked rows), pending
-    docs/      review.md (review table), failures.md, cell.md, column.md, rowdec.md, ioff.md
+    doc/      review.md (review table), failures.md, cell.md, column.md, rowdec.md, ioff.md
 
 Every figure in this repository comes from the schematic (xschem and SPICE netlists with junction
 areas and estimated wire loads); none is from an extracted layout yet.

@@ -61,13 +61,29 @@ only the chosen tap moves.
 
 | part | form | sets |
 |---|---|---|
-| FAST stage F1 | df = NAND2(IN, SPEED), replica pull-down, MIM 4.1 x 4.1 um (25 fF) | FAST tap |
+| FAST stage F1 | df = NAND2(IN, SPEED), replica pull-down, no capacitor | FAST tap |
 | LOW stages L1, L2 | dl1 = NAND2(IN, not SPEED), el1 = inv_1(dl1), dl2 = NOT(el1); replica pull-downs, MIM 6.1 x 6.1 um (56 fF) each | LOW tap |
 | tap | nand2_1(df, dl2): the OR of both taps (both idle high), sharpens the slow ramp | |
 | SAE | nand2_2(tap, RD) into inv_8 (16 sense amps' clock line) | fires in reads only |
 | DONE | dlygate4sd3_1 and buf_1 after tap | about 0.25 ns beyond SAE at tt FAST, whatever RD |
 
 Per access the FAST tap moves about 10 nodes, the LOW tap 2 more, each of those a slow ramp.
+
+The FAST stage carried a 25 fF MIM in the first cut. At ss 1.08 V it gave DWL to SAE 1.17 ns, and
+BLL had swung 1.04 V of 1.08 V by SAE, about four times what a read needs. Without the capacitor
+the stack discharges only the node's own gates. read_mc (the column, refcol and this block, one
+read of each value, schematic, development configuration) then gives:
+
+| corner | DWL to SAE | BLL swing at SAE, read of 0 |
+|---|---|---|
+| ss 1.08 V 0 C | 467 ps | 715 mV |
+| ss 1.08 V 85 C | 465 ps | 695 mV |
+| tt 1.2 V | 294 ps | 852 mV |
+| ff 1.32 V 85 C | 217 ps | 949 mV |
+
+The read needs dV_ref plus five sigma of offset, about 130-200 mV. The tap is now mostly gate delay,
+so it tracks the cell less than before; the sf crossing is open (signoff/pending). The figures in
+the table below are from the first cut, with the capacitor.
 
 ## Figures
 

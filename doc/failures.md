@@ -6,7 +6,7 @@
     (4.3 nA/um, against 0.33 nA/um at L = 0.5). The 0.15 um NMOS also leak more per device than
     0.2 um ones (a narrow-width effect: 0.53 against 0.43 nA).
   - Fix: both PMOS at 0.15/0.50, and NR, AR and AW at 0.20/0.13. The cell now leaks 1.54 nA
-    (`make ioff`, docs/ioff.md).
+    (`make ioff`, doc/ioff.md).
 - **With NL = 0.40 um, Q rose 182 mV in a read at ff, 1.32 V, 85 C (limit 200 mV).**
   - This was the static rise with BLL held at VDD.
   - Cause: a beta ratio of 2 with the 0.2 um access device. The rise grows with supply.
@@ -32,6 +32,16 @@
     input took 0.28 ns. DONE went through dlygate4sd1_1, which is only 0.14 ns.
   - Fix: tap = nand2_1 of the two stage nodes. SAE = nand2_2(tap, RD) into inv_8. DONE =
     dlygate4sd3_1 and buf_1 after tap. SAE -> DONE is now 0.26 ns at tt 1.2 V.
+
+- **The read access at ss 1.08 V 85 C was 4.38 ns against a 3.5 ns limit.**
+  - Split from a probed macro_access_fast run (gear, default trtol, the first-cut design): CLK to
+    P 0.34 ns, P to BUSY 0.64, BUSY to ACT 0.92, ACT to WL1 0.37, DWL to SAE 1.16, SAE to the
+    amplifier's output 0.72, output to Q 0.20. BLL had swung 1.04 V of 1.08 V at SAE.
+  - Cause: the FAST tap's 25 fF capacitor gave four times the swing that a read needs, and the
+    dummy decode held ACT 0.8 ns past the settled row select (a delay gate and an extra AND2).
+  - Fix: no capacitor on the FAST stage (DWL to SAE 0.47 ns at ss, BLL swing 0.7 V, read_mc),
+    and a dummy decode of a NAND2 and an inverter. With the new sense amplifier the access is
+    3.31 ns at ss 1.08 V 0 C (macro_access_fast, trapezoidal, trtol=1).
 
 ## whole macro (benches and simulation)
 
@@ -68,6 +78,42 @@
     reason. Next: a slower, staged turn-on of the large header (its gate ramped through a
     resistive pull-down), and a run with the step halved around the turn-on to see whether the
     stop is numerical or a real fast event.
+
+- **Every whole-macro deck stopped with 'timestep too small' at 75.2 ns, in the VDD ramp.**
+  - Seen at ss 1.08 V 0 C on macro_access_fast once the largest step was stated as
+    `tran 0.5n T 0 0.5n` and the decks took KLU; then on the first-cut design too, and with the
+    sparse solver, gmin = 1e-10, itl4 = 50, looser abstol and vntol, reltol = 1e-4 and rshunt. A
+    200 ns ramp moved the stop to 143 ns, the same VDD (0.77-0.81 V). ngspice named the bench's
+    CLK buffer node each time.
+  - Cause: the 256 cells settle together at that supply (every Q falling, every QB rising, at the
+    same instant), and ngspice's gear method fails to converge there.
+  - Fix: every whole-macro deck integrates with the trapezoidal method. With trtol=1 its access
+    time moved 0.42% when trtol and the largest step were halved (1.9327 against 1.9247 ns at tt
+    1.2 V), and the run at ss 1.08 V 0 C completes.
+- **A larger trtol did not pay.** With trtol=20 on macro_fast at tt, ngspice took 10.8 Newton
+  iterations a time point (3.7 at the default) and stopped with 'timestep too small' in the
+  twentieth access. The march benches keep the default trtol.
+- **In retention PCB was not clamped.** PCB comes from a buf_4 on VDDP, and the clamp on ISO sat
+  one stage earlier. With VDDP collapsed the buffer holds nothing: in the VDD ramp PCB rose to
+  0.24 V while VDDP sat at 0.11 V. Fix: an NMOS on ISO from PCB itself to VSS in ctrl.
+
+## header and retseq
+
+- **At ss 1.08 V every whole-macro run stopped where the header's large stage turned on (F1).**
+  - Cause: ISO's fast edge turned 48 um of PMOS on in about 0.1 ns into a VDDP at 0.55-0.62 VDD,
+    and released the control's reset at the same moment.
+  - Fix: the large stage has its own gate, pulled down by a weak NMOS (0.15/2 um) against a 55 fF
+    Miller capacitor to VDDP, so the inrush stays at 0.43-1.63 mA (wake, seven corners); ISO
+    waits for a replica timer of that ramp.
+- **The first gate logic for the header raised its off-current from 0.0248 to 0.0390 uA** (ff
+  1.32 V 85 C, block level). Cause: a kit nand2_1, whose 1.12 um PMOS at L = 0.13 um sit off
+  through retention. Fix: a NAND with 0.3/0.5 um PMOS and a stacked pull-down (0.0255 uA).
+- **ISO was released with VDDP at only 88-93% of VDD when VDDP started high.** In retention VDDP
+  floats up to 0.7 V at ss, so a timer started by the VDDP detector ran from the wrong point.
+  Fix: the timer starts from the fall of S and covers the whole ramp from VDDP = 0; the detector
+  stays as a second condition.
+- **A `.param tret=0` in ret_edge.sp overrode the run's value,** because signoff writes its
+  .param lines before and after the deck. The deck now takes tret only from the run.
 
 ## column, refcol and blr_bias
 
@@ -109,3 +155,27 @@
     the pair's integration gain at high VDD is low.
   - Tried without success: tail 1 and 4 um, pair 3.0/0.45, pair 4.0/0.30, latch NMOS 2.0/0.5.
   - Kept as an open item. The read-1 margin there is 146 mV, which is 11 sigma.
+
+## sense amplifier, second design
+
+The first design above was replaced: its isolated pair gates floated through the decision (F3).
+
+- **With the pair gates straight on the lines, REF dipped 457 mV and IN 242 mV at SAE** (tt
+  1.2 V), so IN 100 mV below REF read 1. Cause: each amplifier puts the same gate charge on
+  unequal capacitance, a seventh of DBL against a whole BLL. Fix: CBALANCE, a MIM of about 11 fF
+  from REF to VSS in each amplifier.
+- **PMOS setters straight on the latch nodes gave 15 mV of state-dependent hysteresis.** The
+  setter whose drain already held its state carried more gate capacitance. Fix: inverters on
+  both latch nodes drive NMOS setters.
+- **A triode-input (Lewis-Gray) variant kicked under 5 mV but decided on its own latch
+  asymmetry,** not on the input, at +-20 mV. Dropped.
+- **The first sizing had an offset of 18-24 mV sigma** (8 samples). Cause: with BLL and DBL near
+  VDD the pair runs at high overdrive and gives almost no gain before the latch NMOS switch on, so
+  their mismatch reaches the input nearly one to one (9.4 mV per 10 mV at tt). A weaker tail, a
+  longer pair and a short latch NMOS did not help. Fix: area, pair 8.0/0.30 and latch NMOS
+  4.0/0.30: 6.4-11.2 mV sigma over 40 samples at every corner.
+- **The larger pair loads DBL,** and the reference step at ss 0.95 V fell from 78 to 61 mV. Fix:
+  CREF 4.2 x 4.2 um.
+- **Not mended:** the decision takes 518 ps at ss 1.08 V 0 C against a 0.25 ns budget (the access
+  still meets its limit), and at ss 0.95 V every offset sample shows about 60 mV of hysteresis,
+  cause not found (signoff/pending).

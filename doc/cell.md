@@ -20,7 +20,7 @@ as/ad = W x 0.34 um and ps/pd = 2 (W + 0.34 um) on every device.
 
 All NMOS are at the minimum length. The kit's lv NMOS threshold falls with length, so a longer
 NMOS leaks more: 1.88 nA/um at L = 0.13 against 13 nA/um at L = 0.5 (ff, 1.32 V, 85 C). The lv
-PMOS does the opposite, which is why both PMOS are long. docs/ioff.md has the sweep (`make ioff`).
+PMOS does the opposite, which is why both PMOS are long. doc/ioff.md has the sweep (`make ioff`).
 
 ## Figures
 
@@ -43,7 +43,7 @@ build/dev/cell/dev.toml that lists cell8t and the cell_margins command bench:
     signoff sim build/dev/cell/dev.toml cell_margins --corner tt --at vdd=0.95 --samples 0
     signoff sim build/dev/cell/dev.toml cell_margins --corner tt --at vdd=0.95 --samples 40 -j 2
     make crossings-cell      # sf, fs, ss, ff x 0.95/1.32 V x 0/85 C, nominal
-    make ioff                # docs/ioff.md
+    make ioff                # doc/ioff.md
 
 Crossings (`make crossings-cell`, nominal, schematic; rsnm / wm in mV, binding trip in brackets):
 

@@ -1,0 +1,193 @@
+# Column slice, reference column and BLR bias
+
+The column is the slice to be drawn: sixteen `cell8t`, the BLL precharge, the CMOS write driver
+with the BLR keeper, the sense amplifier and the Q stage. `refcol` makes the dummy bitline DBL that
+all sixteen sense amplifiers take as REF. `blr_bias` holds the BLR lines in retention. Every figure
+below comes from the schematic (xschem leaves netlisted by `make netlists`, levels above in
+hand-written SPICE) with estimated wire loads. None comes from an extracted layout.
+
+## Blocks and ports
+
+| block | file | ports |
+|---|---|---|
+| precharge | design/precharge.sch | BLL PCB VDD |
+| write_driver | design/write_driver.sch | BLL BLR BLR_BIAS DIN WEN ISO ISOB VDD VDDP VSS |
+| sense_amp | design/sense_amp.sch | IN REF SAE OUT VDDP VSS |
+| blr_bias | design/blr_bias.sch | VDD VSS BLR_BIAS |
+| column | design/column.spice | WL1_0..WL1_15 WL2_0..WL2_15 PCB WEN SAE DIN DOUT DBL BLR_BIAS ISO ISOB VDD VDDP VSS |
+| refcol | design/refcol.spice | DWL PCB DBL VDD VSS |
+
+## Sizes and reasons
+
+**precharge.** One PMOS, 0.6/0.13, from VDD. It stays on in RET, because PCB is clamped to 0. After
+a read of 0 it brings BLL back to within 10 mV of VDD in 0.86 ns at ss 1.08 V and in 1.06 ns at
+ss 0.95 V, inside the 2 ns precharge phase of FAST. It was 1.0 um wide at first. Its gate-drain
+charge then lifted BLL 34 mV above VDD as PCB rose. DBL, with seven times the capacitance, moved a
+seventh as much, and the difference tilts every read toward 1. At 0.6 um the lift is about 20 mV.
+
+**write_driver.** The drivers:
+- BLL pull-up: PMOS 1.0/0.13, single, because BLL sits at VDD in RET and the device has 0 V across
+  it.
+- BLL pull-down: two stacked NMOS 1.5/0.13.
+- BLR pull-up: two stacked PMOS 1.0/0.13.
+- BLR pull-down: two stacked NMOS 1.0/0.13.
+- The stacks are there for RET leakage: BLL sits at VDD and BLR at BLR_BIAS.
+- Keeper MNKP: NMOS 0.3/0.13 from BLR to BLR_BIAS. Its gate is at VDD when on.
+
+The decode runs on VDDP: WENB, DINB, dnL = WEN and not DIN, dnR = WEN and DIN.
+
+Isolation (R3):
+- dnL, dnR and WEN are clamped to 0 by NMOS gated by ISO. These nets reach the pull-down gates and
+  the inputs of the VDD-supplied stages.
+- The PMOS pull-up gates pgL and pgR, and the keeper gate kg = NOR(WEN, dnL, dnR), are driven by
+  inverters and a NOR3 on VDD. Their inputs are the clamped nets, so in RET the pull-ups are off and
+  the keeper is on.
+- PMOS clamps gated by ISOB hold the same three gates at VDD as a second path. Those gates are
+  driven from VDD, so the clamps open no path into VDDP.
+- No VDDP PMOS ever sees a node above VDDP.
+
+Level shifting: a VDDP stage cannot lift a VDD-sourced PMOS gate to VDD, hence the VDD stage. Its
+PMOS sees only VDD - VDDP (the header drop) when its input is high.
+
+Ordering: the keeper turns off one stage after WEN rises, before any driver turns on (two stages).
+It turns on only after both pull-downs are off.
+
+RET leakage, from an early probe of one driver: ff 1.32 V 85 C, BLR held at 0.45 VDD. The net
+current into BLR was 0.69 nA at ff, 6 pA at tt and 0.1 pA at ss. The blr_bias bench gives the
+settled figure for sixteen columns: 9.4 nA into BLR_BIAS at ff.
+
+**sense_amp.** A single-ended StrongARM with BLL and DBL straight on the input-pair gates, so the
+pair is driven through its whole decision (design review F3). SAE drives the tail and the four
+reset PMOS directly, with no clock stages of its own. 22 devices (21 MOS and one MIM).
+
+| devices | W/L (um) | reason |
+|---|---|---|
+| M1, M2 (input pair) | 8.0/0.30 | area: with BLL and DBL near VDD the pair runs at high overdrive and gives little gain before the latch switches, so both pairs need area for the offset |
+| M3, M4 (latch NMOS) | 4.0/0.30 | their mismatch reaches the input almost one to one; long, because the lv threshold falls with length |
+| M5, M6 (latch PMOS) | 1.0/0.13 | |
+| MT (tail) | 2.0/0.13 | a weaker tail slowed the decision and barely lowered the offset |
+| reset PMOS (four) | 0.5/0.13 | |
+| S/R inverters | 0.5/0.3 and 0.3/0.3 | equal loads on both latch nodes, whatever OUT holds |
+| MSET, MRESET | 0.6/0.13 | NMOS setters that pull OUT or OUTB past the keeper |
+| keeper latch | 0.3/0.13 | holds OUT until the next SAE |
+| CBALANCE (MIM) | 2.7 x 2.7 | about 11 fF from REF to VSS |
+
+Kickback (R1). As SAE fires, each amplifier kicks its own two inputs by the same gate charge. BLL
+carries one amplifier, DBL all sixteen. CBALANCE makes each amplifier's share of DBL equal to what
+BLL carries besides its own amplifier, so the kick lands alike on both inputs (0.2-0.6 V, from low
+to high supply) and the amplifier sees it as common mode. Without CBALANCE, REF dipped 457 mV
+against 242 mV on IN at tt 1.2 V, and IN 100 mV below REF read 1.
+
+Retention. BLL and DBL see only the pair gates and CBALANCE, so the amplifier opens no path from
+those live nets while VDDP floats.
+
+**Q stage.** In column.spice: kit sg13g2_nor2b_1 on VDDP, A = ISO, B_N = OUT, so
+DOUT = OUT and not ISO. In RET, ISO (from VDD) holds DOUT at 0 through the cell's NMOS, and its
+series PMOS is off. The SR latch holds the value between reads.
+
+**refcol.**
+- DBL has the same precharge cell as BLL.
+- Sixteen dummy cells load it. In the repository they are written as what DBL sees of them: their
+  AR and AW drains, as two 16-finger NMOS with gates and sources at VSS, to save simulation time.
+  The column_read table below was run with sixteen full cell8t (WL1, WL2 and BLR at VSS). A rerun
+  with the two-device form at tt and ff (0.95 and 1.32 V) moved every figure by less than 0.8 mV:
+  dvref_mv 81.8 / 119.8 / 79.0 / 115.2, and read_ok 1 throughout.
+- A kit cparasitic of 21 fF models its wire.
+- CREF, a kit MIM of 4.2 x 4.2 um (about 26 fF), joins DBL to DWLB = not DWL, a kit inverter on
+  VDD. While DWL is low both plates sit at VDD: the capacitor is discharged.
+- At DWL rising, DBL drops VDD x CREF / (CREF + CDBL) and then floats there. It never collapses,
+  and no switch injects charge.
+- CDBL is mostly the sixteen REF inputs, their pair gates (8.0/0.30) and CBALANCE.
+
+**blr_bias.**
+- Ten rhigh segments (w 0.5 um, l 58.6 um, 7 bends): 15.3 Mohm at typical, against at least
+  13.4 Mohm.
+- They run from VDD into a diode of five NMOS 0.5/2.
+- A follower MF (1.0/1.0) from the tap three segments down drives BLR_BIAS.
+- MK (0.5/2) mirrors the diode current into the sink.
+
+Why a diode: the sink then tracks the divider current (spread about 3:1 over corners), not a
+leakage (100:1). It stays above the leakage into the BLRs at ff (39 nA against 9.4 nA) while adding
+19 nA at tt. There is no feedback amplifier and no start-up node, because the resistor sets the
+current from VDD.
+
+## Wire loads assumed
+
+- **BLL and BLR:** sixteen cell pitches of about 2 um plus about 8 um to the periphery: 40 um of
+  minimum-width Metal2 at 0.2 fF/um (plate, fringe and couplings to both neighbours). That gives
+  8 fF on each net.
+- **DBL:** 40 um along the dummy column plus 64 um across sixteen amplifiers at about 4 um a
+  column: 21 fF.
+- Each is one kit `cparasitic` to VSS. All are estimates until the slice is extracted.
+
+## Figures
+
+### column_read
+
+Bench: benches/column_read.sp, on the schematic, FAST timing:
+- tsae = 0.6 ns after WL1_0 and DWL.
+- WL1_0 low 0.3 ns after SAE.
+- SAE and PCB low 1.2 ns after SAE.
+
+The column writes 1 to cell 0 through the write driver, reads it, writes 0 and reads it. The other
+fifteen cells are preset to 0 with .ic, the worst leakage onto BLL while reading 1. The sense
+amplifier's latch starts at 0, so the read of 1 must flip it. Fifteen more sense amplifiers have
+their REF on DBL and their IN on BLL-like nodes, which read 0 and 1 in turn through one cell each
+on WL1_0.
+
+The table comes from `signoff sim` runs of the bench on a development configuration with the
+project's leaves (schematic), made with the sense amplifier and CREF as committed; ss runs at 0 C
+unless named, ff at 85 C. CI's run repeats the bench at every corner of both configurations.
+
+| corner, vdd | sense_ps | margin1_mv | margin0_mv | dvref_mv (at SAE) | bll_dip_mv | disturb_mv | read_ok |
+|---|---|---|---|---|---|---|---|
+| ss 1.08 V | 518 | 107.5 | 639.5 | 84.4 | 455 | 73.8 | 1 |
+| ss 1.08 V, 85 C | 503 | 106.3 | 627.6 | 86.1 | 457 | 79.8 | 1 |
+| ss 0.95 V | 820 | 89.5 | 374.6 | 68.5 | 302 | 68.1 | 1 |
+| ss 1.32 V | 298 | 136.9 | 1099 | 113.1 | 605 | 95.9 | 1 |
+| tt 0.95 V | 561 | 92.2 | 542.7 | 71.6 | 397 | 73.0 | 1 |
+| tt 1.32 V | 246 | 135.8 | 1158 | 117.9 | 643 | 114.9 | 1 |
+| ff 0.95 V | 396 | 92.2 | 683.3 | 77.0 | 441 | 90.9 | 1 |
+| ff 1.32 V | 207 | 135.6 | 1159 | 132.2 | 662 | 141.0 | 1 |
+
+Notes on the table:
+- **read_disturb:** the worst is 141.0 mV at ff 1.32 V, against a limit of 200 mV.
+- **Dips:** the kick at SAE now lands on BLL and DBL themselves (bll_dip_mv), alike on both.
+- **dV_ref range:** 68.5 mV (ss 0.95 V) to 132.2 mV (ff 1.32 V), outside the planned 80-120 mV at
+  both ends. The read margins still hold 5 sigma of offset (below), but the spread is open
+  (signoff/pending).
+- **margin1_mv:** includes the roughly 20 mV by which BLL rises above VDD as PCB rises.
+
+### Read under mismatch (read_mc)
+
+benches/read_mc.sp reads a 1 and a 0 through the column's cell and amplifier, refcol with sixteen
+REF loads, and the sense-enable tap of sae_delay started by the dummy wordline, all in one
+mismatch sample. 40 fixed-seed samples at ss, schematic (development configuration):
+
+| mode, vdd | read_ok | worst margin1 | worst margin0 | dvref |
+|---|---|---|---|---|
+| FAST, 1.08 V, 0 C | 40 of 40 | 89.5 mV | 408.5 mV | 65.1-65.9 mV |
+| LOW, 0.95 V, 0 C | 40 of 40 | 78.2 mV | 998.4 mV | 56.5-57.1 mV |
+
+### Sense-amplifier offset (sa_offset)
+
+benches/sa_offset.sp: one amplifier, IN and REF fed through kit rhigh from DC levels, IN on 14 fF
+and REF on 3 fF (its share of DBL), SAE from a kit buf_4. Two bisections to 0.78 mV, one from
+each latch state, give the offset (their mean) and the hysteresis (their difference). 40
+fixed-seed samples, schematic (development configuration):
+
+| corner, vdd | sigma | mean | mean hysteresis |
+|---|---|---|---|
+| tt 1.2 V 27 C | 7.78 mV | 4.43 mV | 0.1 mV |
+| ss 1.08 V 0 C | 6.38 mV | 4.47 mV | 0.4 mV |
+| ff 1.32 V 85 C | 11.23 mV | 4.82 mV | -0.1 mV |
+| ss 0.95 V 0 C | 7.76 mV | 20.44 mV | 62.6 mV |
+| ff 1.05 V 85 C | 8.97 mV | 4.11 mV | 0.0 mV |
+
+At ss 0.95 V every sample shows 47-70 mV of hysteresis. Its cause is not found: a flaw of the
+set/reset stage at low supply, or the bench reading OUT too early (1.1 ns after SAE, against an
+820 ps decision). The row on sa_offset holds the sigma at the three corners' FAST supplies.
+
+The split of the first sizing (tt, 12 samples a group, mismatch on one group at a time): latch
+NMOS 11.4 mV, input pair 6.9, latch PMOS 4.4, reset 1.3, tail and output stage 1.7 mV. A 10 mV
+step on one gate moved the offset by 9.8 mV (pair), 9.4 mV (latch NMOS) and 3.1 mV (latch PMOS).

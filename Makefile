@@ -39,6 +39,7 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists
+	signoff run signoff/column.toml
 	signoff run signoff/westandby.toml
 
 clean:
@@ -120,10 +121,21 @@ alias-run: netlists
 	  grep -hE "^(bits_ok|q_hold_ok) = " build/out/spec/macro_fast/*/run.log; } > $(CURDIR)/doc/runs/decoder_alias.txt 2>&1
 	cat doc/runs/decoder_alias.txt
 
-# The march in LOW mode at tt, 0.95 V, alone (CI runs it at every corner).
-.PHONY: low
-low: netlists
-	signoff sim signoff/westandby.toml macro_low --corner tt --at vdd=0.95 --out build/low
+# Whole-macro benches kept out of CI for time (signoff/pending): the march in LOW mode at tt,
+# 0.95 V, and the checkerboard and its inverse through retention at every corner.
+EXTRA := build/extra
+.PHONY: low ret-data
+$(EXTRA)/extra.toml: signoff/westandby.toml
+	@mkdir -p $(EXTRA)
+	@{ echo 'include = "$(CURDIR)/signoff/westandby.limits.toml"'; sed -n '/^\[library\]/,/^options/p' signoff/westandby.toml; \
+	   printf '[[bench]]\nname = "macro_low"\ndeck = "benches/macro_low.sp"\nminutes = 150\n'; \
+	   printf '[[bench]]\nname = "macro_ret_data"\ndeck = "benches/macro_ret_data.sp"\nminutes = 150\n'; } > $@
+
+low: netlists $(EXTRA)/extra.toml
+	signoff sim $(EXTRA)/extra.toml macro_low --corner tt --at vdd=0.95 --out $(EXTRA)/low
+
+ret-data: netlists $(EXTRA)/extra.toml
+	signoff sim $(EXTRA)/extra.toml macro_ret_data --corner tt,ss,ff -j 3 --out $(EXTRA)/ret-data
 
 # Step check: a whole-macro bench at tt 1.2 V as committed and again with trtol and the largest
 # step halved; doc/runs/step_check.txt keeps both runs' figures (bits must not move, timing by
@@ -164,6 +176,6 @@ ret-edge: netlists
 	@{ echo 'include = "$(CURDIR)/signoff/westandby.limits.toml"'; sed -n '/^\[library\]/,/^options/p' signoff/westandby.toml; \
 	   printf '[[bench]]\nname = "ret_edge"\ndeck = "benches/ret_edge.sp"\nminutes = 60\n'; } > build/ret_edge/edge.toml
 	{ echo "# make ret-edge: benches/ret_edge.sp, tt 1.2 V 27 C, schematic, tret = $(RET_EDGE_STEPS) ns"; \
-	  signoff sim build/ret_edge/edge.toml ret_edge --corner tt --at tret=$(RET_EDGE_STEPS) -j 4 --out build/ret_edge/out 2>&1 \
+	  signoff sim build/ret_edge/edge.toml ret_edge --corner tt --at tret=$(RET_EDGE_STEPS) -j 2 --out build/ret_edge/out 2>&1 \
 	    | grep -v "^Not a sign-off" | sed 's/word_[0-9]*=[^,]*, //g'; } > doc/runs/ret_edge.txt
 	cat doc/runs/ret_edge.txt

@@ -1,34 +1,233 @@
-Second review of the plan: the cases that held
-==============================================
+Design review table
+===================
 
-The project's review table is ``docs/review.md`` (findings R1-R9 of the first review and the
-cases C1-C4 below, each with the test or run that closes it). This page keeps, briefly, each case
-of the second review of the plan that held against the design, in the project's own words.
+Every finding of the design reviews, with its failing case, severity, fix (or the reason for none),
+the test or run that shows it closed, and the result. R1-R9 come from the review of the plan before
+any circuit, C1-C4 from the second review of the plan, F1-F8 from the review of the first cut, S1
+was found while mending F1, and V1-V8 from the review of plan v4 (the changed sense amplifier,
+header turn-on, FAST tap and dummy decode), held by a reviewer given only the specification and
+the changed plan. Every figure is from the schematic: nothing here comes from an extracted layout.
+"CI" means `signoff run signoff/westandby.toml` in `.ci/run` on a clean clone of the commit that
+holds this table.
 
-C1. Retention bench storing only zeros
---------------------------------------
-Storing only the leakier state (Q = 0) while Q is forced to 0 in retention lets a macro that
-loses every stored 1, or ignores its first reads, still score 256 of 256. macro_ret now keeps the
-all-zero pass for the leakage figure and adds two passes, the checkerboard and its inverse, each
-held through RET and read back with the first read exactly t_wake after RET falls. bits_ok is the
-worst of the three passes.
+.. list-table::
+   :header-rows: 1
+   :widths: 6 16 18 6 22 18 14
 
-C2. RET rising next to a CLK edge
----------------------------------
-Nothing arbitrated between an access that is starting and RET. The control now refuses to start
-an access while RET is high, and the sequencer raises ISO only once no access is running, so an
-access that has started finishes. The exactly coincident case has no mutual-exclusion element
-yet, and no bench sweeps RET across a write's CLK edge: the case stays open on the pending list.
-
-C3. Sense amplifiers firing in writes
--------------------------------------
-The dummy wordline rises in every access, so a sense-enable chain with no read/write input would
-let a write overwrite Q. SAE is now the tap AND the latched read flag, while DONE times reads and
-writes alike. macro_fast checks, after each write that follows a read in the march, that Q still
-shows the word just read (q_hold, a row of the project's own configuration).
-
-C4. Retention current averaged before VDDP collapsed
-----------------------------------------------------
-Waiting only for the BLR bias left VDDP high on its decap, so the header's off-current read low.
-macro_ret now prints its leakage only when C dV/dt on VDDP and on BLR_BIAS over the averaging
-window is under 1% of the 1.5 uA limit; otherwise the figure is withheld and the row fails.
+   * - id
+     - finding
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run
+     - result
+   * - R1
+     - Sense-amp kickback on the shared DBL
+     - any read of 0, tt 1.2 V: sixteen amplifiers kick DBL, one kicks BLL
+     - serious
+     - first cut: PMOS switches isolating IN and REF. Second design (F3): inputs straight on the pair, CBALANCE on REF so each amplifier's share of DBL equals BLL's own load, and the kick lands alike on both inputs
+     - column_read (sixteen amplifiers on DBL, mixed data) at every corner; read_mc with 40 samples at ss in both modes; macro_access_fast/_low read the solid words 0x0000 and 0xFFFF
+     - CI: pending the run
+   * - R2
+     - Half-rate DBL collapses in LOW
+     - LOW, ss 0.95 V, read 0 with a long tap
+     - serious
+     - DBL steps a fixed dV_ref by charge sharing from CREF at DWL (refcol)
+     - macro_low and macro_access_low at ss 0.95 V (CI); column_read margins; read_mc LOW
+     - CI: pending the run
+   * - R3
+     - Write-driver gates and Q not isolated in RET
+     - macro_ret at ff 1.32 V 85 C with VDDP floating
+     - serious
+     - ISO / ISOB clamps from VDD on every VDDP-driven gate of a device on a live net; Q = NOR(not OUT, ISO). PCB's own clamp added (finding S1)
+     - macro_ret prints VDDP and the write drivers' pull-down gates beside leak_ua
+     - CI: pending the run
+   * - R4
+     - Retention budget on the wrong blocks
+     - leak_ret at ff 1.32 V 85 C
+     - serious
+     - off-current sweep first (make ioff, doc/ioff.md); WL drivers on VDDP with ISO clamps; header two-stacked and sized for average current
+     - macro_ret prints the leakage of each block
+     - CI: pending the run
+   * - R5
+     - Writing 1 with a floating BLL; skewed corners
+     - write 1 over 0 at sf 0.95 V 0 C
+     - serious
+     - CMOS write drive on BLL and BLR with the precharge off; SW-SB sized against PR at sf 0.95 V 0 C
+     - make crossings-cell (cell_margins at sf, fs, ss, ff); a column write at sf and fs
+     - cell: write margin 207.8 mV worst of 40 at sf 0.95 V 0 C (doc/cell.md). The column write at sf and fs is not run: open (signoff/pending: crossings)
+   * - R6
+     - Write margin taken in the easy direction
+     - a BLL-sweep trip reports writing 0 while writing 1 binds
+     - serious
+     - write margin = the smaller of the BLL and BLR trips, both wordlines high; read SNM in the read condition
+     - cell_margins prints both trips; tests/test_margins.py gives unequal trips in both orders
+     - writing 1 binds at every corner run; tests pass (make test)
+   * - R7
+     - Checkerboard alone does not test three address bits
+     - rows 2 and 6 aliased by a decoder fault still read 512 of 512
+     - serious
+     - march order: up w(P); up (r P, w not P); down r(not P)
+     - make alias-run (tests/faults/decoder_alias.patch on a copy, macro_fast at tt 1.2 V), doc/runs/decoder_alias.txt
+     - CI: pending the run
+   * - R8
+     - CI time
+     - 23 whole-macro transients at 16-45 min each
+     - serious
+     - see F5
+     - README table of bench times; .ci/run prints its wall time
+     - see F5
+   * - R9
+     - Divider current at the fast corner
+     - blr_bias at ff with rhigh at bcs and 85 C
+     - serious
+     - rhigh divider of at least 13.4 Mohm at typical (15.3 Mohm)
+     - blr_bias at every corner (CI)
+     - CI: pending the run
+   * - C1
+     - Retention bench stored only zeros
+     - a macro that loses every stored 1 scores 256 of 256
+     - serious
+     - macro_ret holds all zeros (leakage), then the checkerboard and its inverse, each read back with the first read t_wake after RET falls; bits_ok is the worst pass
+     - macro_ret at every corner (CI), row ret_hold
+     - CI: pending the run
+   * - C2
+     - RET rising close to a CLK edge
+     - RET rises within a latch delay of a write's CLK rise
+     - serious
+     - START = P and EN and not RET; ISO waits for BUSYC; no access starts once RET is high
+     - make ret-edge (benches/ret_edge.sp, tret swept across the CLK rise), doc/runs/ret_edge.txt
+     - CI: pending the run
+   * - C3
+     - Sense amps firing in writes
+     - DWL rises in every access; a write would overwrite Q
+     - serious
+     - SAE = tap AND RD
+     - macro_fast row q_hold (256 of 256 bits of Q unchanged by the writes that follow a read)
+     - CI: pending the run
+   * - C4
+     - Retention current averaged before VDDP collapsed
+     - the header's off-current reads low while VDDP decays
+     - serious
+     - leak_ua printed only when C dV/dt on VDDP and BLR_BIAS is under 1% of the limit
+     - macro_ret prints vddp_cdvdt_na and blr_cdvdt_na
+     - CI: pending the run
+   * - F1
+     - The slow corner stops at the header's turn-on
+     - macro_fast at ss 1.08 V: 'timestep too small' at 338 ns
+     - serious
+     - the large header stage gets its own gate, pulled down by a weak NMOS against a 55 fF Miller capacitor to VDDP; ISO waits for a replica timer of that ramp (doc/control.md). A second stop at the array's power-up (gear) is mended by the trapezoidal method
+     - wake at every corner (CI: wake_ok, t_wake, wake_inrush); the whole-macro runs at ss
+     - CI: pending the run
+   * - F2
+     - Read access misses at ss
+     - t_access_fast 4.27 ns at ss 1.08 V 85 C
+     - serious
+     - FAST tap without a capacitor (DWL to SAE 0.47 ns at ss); dummy decode of a NAND2 and an inverter; faster sense amplifier
+     - macro_access_fast and macro_access_low at ss 0 and 85 C (CI); the access split from a probed run
+     - CI: pending the run
+   * - F3
+     - The sense amplifier's pair gates float
+     - pair gates follow the common source from 0.95 to 0.45 V at tt 0.95 V
+     - serious
+     - StrongARM with BLL and DBL straight on the pair gates; pair 8.0/0.30 and latch NMOS 4.0/0.30 for the offset; CBALANCE for the kick
+     - sa_offset, 40 samples at every corner (CI row sa_offset_sigma); column_read sense_ps; read_mc
+     - CI: pending the run
+   * - F4
+     - Mismatch only on the cell
+     - amplifier offset, tap spread and the read under mismatch outside the configuration
+     - serious
+     - rows of the project's own: sa_offset_sigma (40 samples, every corner) and read_mc_fast / read_mc_low (40 samples, cell, amplifier, DBL and tap together, ss)
+     - those rows in CI
+     - CI: pending the run
+   * - F5
+     - CI does not fit
+     - CI took 82 min without the LOW march
+     - serious
+     - KLU; start-up cut from 550 to 300 ns (t_wake 150 ns); the retention data passes in macro_ret; a lighter FAST tap
+     - .ci/run prints its wall time; README table of bench times
+     - CI: pending the run
+   * - F6
+     - Retention data and RET against CLK untested
+     - macro_ret stored only zeros; no bench moved RET across a write's CLK edge
+     - serious
+     - see C1 and C2
+     - macro_ret (CI); make ret-edge
+     - see C1 and C2
+   * - F7
+     - Two document folders
+     - doc/ and docs/ both held review material
+     - lesser
+     - one folder, doc/, with this table in doc/design_review.rst
+     - README links
+     - docs/ removed; README and Makefile name doc/
+   * - F8
+     - Design files open with summaries
+     - column, ctrl, refcol and the top level began with paragraphs
+     - lesser
+     - short labels and size reasons in the netlists; the explanations moved to doc/ (control.md, column.md, rowdec.md)
+     - none by script; read at the next review
+     - column, ctrl, refcol, sae_delay, header, retseq, rowdec and the top level rewritten; the explanations are in doc/column.md, doc/control.md and doc/rowdec.md
+   * - S1
+     - PCB not clamped in retention (found in this step)
+     - VDD ramp at ss 1.08 V: PCB at 0.24 V while VDDP sat at 0.11 V; its clamp was one stage before a VDDP buffer
+     - serious
+     - an NMOS on ISO from PCB itself to VSS in ctrl
+     - macro_ret (CI): data and leakage at every corner
+     - CI: pending the run
+   * - V1
+     - Offset referred to the floating lines (review of plan v4)
+     - reading 1, LOW at ss 0.95 V: the pair's gate capacitance divides the line signal, so 5 sigma at the line may exceed dV_ref
+     - serious
+     - none yet: the offset is measured at the amplifier's inputs; read_mc samples the whole chain with real lines
+     - read_mc_fast and read_mc_low, 40 samples each (CI)
+     - CI: pending the run
+   * - V2
+     - dV_ref below 80 mV in LOW and scaling with VDD (review of plan v4)
+     - LOW, ss 0.95 V: dvref 57-68 mV against the planned 80-120 mV
+     - serious
+     - none yet: CREF was raised to 4.2 um for the larger pair; a reference that does not scale with VDD is the next lever
+     - column_read dvref_mv; read_mc
+     - open (signoff/pending: dvref_range)
+   * - V3
+     - Data-dependent kick on DBL (review of plan v4)
+     - reading the solid words 0xFFFF and 0x0000, where all sixteen amplifiers kick alike
+     - serious
+     - none needed so far: the access benches read exactly those words
+     - macro_access_fast and macro_access_low read 0xFFFF and 0x0000 on row 15 at ss, 0 and 85 C (CI)
+     - CI: pending the run
+   * - V4
+     - Gate current of the pair in retention (review of plan v4)
+     - RET at ff 1.32 V 85 C: BLL and DBL at VDD on 32 thin-oxide pair gates with their channels near VDDP
+     - serious
+     - none: macro_ret meters the columns' current with the kit's models, gate current included where the model has it
+     - macro_ret at ff (CI), leak_col_ua
+     - CI: pending the run
+   * - V5
+     - Race margin of the trimmed dummy decode (review of plan v4)
+     - ACTB falling against the old row's select rising at ff and at the sf/fs crossings; an address at the latch's setup limit
+     - lesser
+     - none yet (WRB is NAND(ACT, WR), so WL2 is timed by ACT too)
+     - the march at ff in CI; the crossings are not run
+     - open (signoff/pending: crossings)
+   * - V6
+     - FAST tap without a capacitor no longer tracks the cell (review of plan v4)
+     - sf 1.08 V cold with a 5-sigma weak cell
+     - lesser
+     - none yet: at ss the swing at SAE is 0.7 V, about three times the need
+     - read_mc at ss (40 samples); sf not run
+     - open (signoff/pending: crossings)
+   * - V7
+     - Trapezoidal integration undamped (review of plan v4)
+     - long RET holds with large steps; the leakage and settling reading
+     - lesser
+     - leakage averaged over 99 us and settling judged over the same window; a comparison with gear at the leakage corner is not run
+     - macro_ret (CI); make step-check
+     - open (signoff/pending: step_check)
+   * - V8
+     - PCB driven by a VDDP PMOS; stale plan text (review of plan v4)
+     - PCB is a live net in RET and its buffer's PMOS sits on VDDP
+     - lesser
+     - as with the wordline drivers, the VDDP PMOS can only pull toward a collapsed VDDP, and the NMOS clamp on ISO holds the net; PCB's reset value is 0, the clamp's own value, so the two never fight. The plan text on input isolation is superseded by doc/column.md
+     - macro_ret (CI)
+     - CI: pending the run

@@ -168,14 +168,21 @@ step-check-report:
 	cat doc/runs/step_check.txt
 
 # RET against a write's CLK edge (design review F6, case C2): benches/ret_edge.sp at tt with RET
-# rising tret after the CLK rise, in steps; doc/runs/ret_edge.txt keeps the result.
-RET_EDGE_STEPS ?= -0.3,0,0.3,0.35,0.4,0.5,1.0,2.0
-.PHONY: ret-edge
+# rising tret after the CLK rise, in steps; doc/runs/ret_edge.txt keeps, for each step, the word
+# read back (15450 old, 50085 new), whether it is the new one, and edge_ok.
+RET_EDGE_STEPS ?= -3e-10,0,3e-10,3.5e-10,4e-10,5e-10,1e-9,2e-9
+.PHONY: ret-edge ret-edge-report
 ret-edge: netlists
-	@rm -rf build/ret_edge && mkdir -p build/ret_edge doc/runs
+	@rm -rf build/ret_edge && mkdir -p build/ret_edge
 	@{ echo 'include = "$(CURDIR)/signoff/westandby.limits.toml"'; sed -n '/^\[library\]/,/^options/p' signoff/westandby.toml; \
 	   printf '[[bench]]\nname = "ret_edge"\ndeck = "benches/ret_edge.sp"\nminutes = 60\n'; } > build/ret_edge/edge.toml
-	{ echo "# make ret-edge: benches/ret_edge.sp, tt 1.2 V 27 C, schematic, tret = $(RET_EDGE_STEPS) ns"; \
-	  signoff sim build/ret_edge/edge.toml ret_edge --corner tt --at tret=$(RET_EDGE_STEPS) -j 2 --out build/ret_edge/out 2>&1 \
-	    | grep -v "^Not a sign-off" | sed 's/word_[0-9]*=[^,]*, //g'; } > doc/runs/ret_edge.txt
+	-signoff sim build/ret_edge/edge.toml ret_edge --corner tt --at tret=$(RET_EDGE_STEPS) -j 4 --out build/ret_edge/out > build/ret_edge/sim.txt 2>&1
+	$(MAKE) ret-edge-report
+
+ret-edge-report:
+	@mkdir -p doc/runs
+	@{ echo "# make ret-edge: benches/ret_edge.sp, tt 1.2 V 27 C, schematic; one run a step, tret in seconds"; \
+	  for d in build/ret_edge/out/spec/ret_edge/*/; do \
+	    echo "$$(basename $$d): $$(grep -hE '^(word|word_new|edge_ok) = ' $$d/run.log | awk '{printf "%s %g  ", $$1, $$3}')"; \
+	  done; } > doc/runs/ret_edge.txt
 	cat doc/runs/ret_edge.txt

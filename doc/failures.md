@@ -112,6 +112,10 @@
   floats up to 0.7 V at ss, so a timer started by the VDDP detector ran from the wrong point.
   Fix: the timer starts from the fall of S and covers the whole ramp from VDDP = 0; the detector
   stays as a second condition.
+- **The first recorded ret-edge sweep gave tret in seconds.** `make ret-edge` passed the steps as
+  -0.3, 0.3 and so on, which the deck takes as seconds: RET then rose long before the write or never
+  within the run, and the case at -0.3 read all zeros. Fix: the steps are written in seconds
+  (-3e-10 to 2e-9), as the deck expects; the sweep was run again.
 - **A `.param tret=0` in ret_edge.sp overrode the run's value,** because signoff writes its
   .param lines before and after the deck. The deck now takes tret only from the run.
 

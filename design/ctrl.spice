@@ -58,7 +58,7 @@ Xactb ACT ACTR VDDP VSS sg13g2_buf_2
 Xt1 BT1 BUSY VDDP VSS sg13g2_inv_1
 Xt2 BT2 BT1 VDDP VSS sg13g2_inv_1
 Xt3 PCBN BUSY BT2 VDDP VSS sg13g2_nor2_1
-* precharge on in RET: the NOR's NMOS on ISO is the clamp; 17 precharge gates and wire, 60 fF
+* precharge on in RET: PCBR held at 0 by the NOR's NMOS on ISO; 17 precharge gates and wire, 60 fF
 Xpc1 PCBR PCBN ISO VDDP VSS sg13g2_nor2_1
 Xpc2 PCB PCBR VDDP VSS sg13g2_buf_4
 * PCB's own clamp: the buffer above is on VDDP and holds nothing once VDDP has collapsed

@@ -72,7 +72,8 @@ Per access the FAST tap moves about 10 nodes, the LOW tap 2 more, each of those 
 The FAST stage carried a 25 fF MIM in the first cut. At ss 1.08 V it gave DWL to SAE 1.17 ns, and
 BLL had swung 1.04 V of 1.08 V by SAE, about four times what a read needs. Without the capacitor
 the stack discharges only the node's own gates. read_mc (the column, refcol and this block, one
-read of each value, schematic, development configuration) then gives:
+read of each value, schematic, development configuration, with the amplifier's first sizing and
+CREF 3.8 um) then gave:
 
 | corner | DWL to SAE | BLL swing at SAE, read of 0 |
 |---|---|---|
@@ -81,7 +82,9 @@ read of each value, schematic, development configuration) then gives:
 | tt 1.2 V | 294 ps | 852 mV |
 | ff 1.32 V 85 C | 217 ps | 949 mV |
 
-The read needs dV_ref plus five sigma of offset, about 130-200 mV. The tap is now mostly gate delay,
+With the amplifier and CREF as committed, CI's read_mc at ss 1.08 V 0 C gives DWL to SAE
+454-482 ps and a swing of at least 473 mV over 40 samples, against a reference of 65-66 mV. The
+read needs dV_ref plus five sigma of offset, about 130-200 mV. The tap is now mostly gate delay,
 so it tracks the cell less than before; the sf crossing is open (signoff/pending). The figures in
 the table below are from the first cut, with the capacitor.
 

@@ -4,7 +4,7 @@ A 16-word x 16-bit retention SRAM macro on IHP SG13G2 (sg13_lv MOS) for an alway
 dual-wordline 8T cells, a FAST mode (1.2 V, 100 MHz) and a LOW mode (1.0 V, 25 MHz) chosen by the
 SPEED pin, and a RET pin that gates the periphery off and holds the data at a leakage limit of
 1.5 uA (1.32 V, fast corner, 85 C). Every block is in transistors on the schematic and the whole
-macro writes and reads its pattern at every corner; the drawn slice, the model, the self-test
+macro writes and reads its pattern in FAST at every corner; the drawn slice, the model, the self-test
 controller and the datasheet are still to come (signoff/pending).
 
     CLK EN WE A D SPEED RET

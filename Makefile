@@ -9,8 +9,8 @@ LEAVES := $(patsubst design/%.sch,%,$(wildcard design/*.sch))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 PYTHON ?= python3
 
-.PHONY: all netlists benches test tt signoff clean
-all: netlists
+.PHONY: all netlists layout kitrules benches test tt signoff clean
+all: netlists layout
 
 # The main job: the whole macro at the typical corner (FAST, the march at 1.08 and 1.32 V).
 tt: netlists
@@ -20,7 +20,7 @@ tt: netlists
 benches:
 	$(PYTHON) benches/gen_macro.py
 
-netlists: $(NETLISTS) build/netlist/column.spice
+netlists: $(NETLISTS) build/netlist/column.spice build/netlist/column_loads.spice
 
 # The column slice with its leaf cells in one file: the schematic that signoff/column.toml compares
 # the drawn slice with (xschem comments out the .subckt lines of a top-level netlist).
@@ -28,6 +28,12 @@ COLUMN_LEAVES := cell8t precharge write_driver sense_amp
 build/netlist/column.spice: design/column.spice $(patsubst %,build/netlist/%.spice,$(COLUMN_LEAVES))
 	{ for c in $(COLUMN_LEAVES); do sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlist/$$c.spice; done; \
 	  cat design/column.spice; } > $@
+
+# The loads that column_read hangs on the drawn column (the other amplifiers' cells and inputs, the
+# reference column's precharge, the BLR bias), schematic, for signoff/column.toml's [spice] include.
+COLUMN_LOADS := cell8t precharge sense_amp blr_bias
+build/netlist/column_loads.spice: $(patsubst %,build/netlist/%.spice,$(COLUMN_LOADS))
+	for c in $(COLUMN_LOADS); do sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' build/netlist/$$c.spice; done > $@
 
 # xschem needs a ~/.xschem folder, or some runs exit 1 with no netlist.
 build/netlist/%.spice: design/%.sch
@@ -38,7 +44,22 @@ build/netlist/%.spice: design/%.sch
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: netlists
+# The column slice, drawn by layout/column.tcl from the blocks' own scripts (build/layout/, GDS for
+# signoff/column.toml and the macro's benches).
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUT_SOURCES := $(wildcard layout/*.tcl)
+layout: build/layout/column.gds
+build/layout/column.gds: $(LAYOUT_SOURCES)
+	@mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/column.tcl > build/layout/magic.log 2>&1 \
+	  || { tail -20 build/layout/magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@ (build/layout/magic.log)"; tail -20 build/layout/magic.log; exit 1; }
+
+# The kit's LU.b and wide-line spacing rules measured on the drawn slice (layout/kitrules.py)
+kitrules: build/layout/column.gds
+	$(PYTHON) layout/kitrules.py build/layout/column.gds column
+
+signoff: netlists layout
 	signoff run signoff/column.toml
 	signoff run signoff/westandby.toml
 
@@ -186,3 +207,40 @@ ret-edge-report:
 	    echo "$$(basename $$d): $$(grep -hE '^(word|word_new|edge_ok) = ' $$d/run.log | awk '{printf "%s %g  ", $$1, $$3}')"; \
 	  done; } > doc/runs/ret_edge.txt
 	cat doc/runs/ret_edge.txt
+
+# Crossings (outside CI; the table is doc/crossings.md): each block's shortest bench once at the
+# process crossings sf and fs (both supply ends, 0 and 85 C), slow-cold at 0.95 V, fast-hot at
+# the low supply, and with the passives at the corner opposite the MOS (rhigh and MIM bcs with ss
+# MOS, wcs with ff MOS). Columns and the BLR bias run at 0.95 and 1.32 V, the decoder and the
+# wake in FAST at 1.08 and 1.32 V, the read under mismatch at 1.08 V (FAST) and 0.95 V (LOW).
+CROSS := build/crossings
+CROSS_J ?= 4
+.PHONY: crossings crossings-report
+$(CROSS)/cross.toml: signoff/westandby.toml
+	@mkdir -p $(CROSS)
+	@{ echo 'include = "$(CURDIR)/signoff/westandby.limits.toml"'; sed -n '/^\[library\]/,/^options/p' signoff/westandby.toml; \
+	   for p in sf fs; do printf '[[corner]]\nname = "%s"\nprocess = "%s"\nvdd = 1.08\ntemp = 0\nparams = {vdd_low = 0.95}\n' $$p $$p; done; \
+	   printf '[[corner]]\nname = "ss_rbcs"\nprocess = "ss"\nres = "bcs"\ncap = "bcs"\nvdd = 1.08\ntemp = 0\nparams = {vdd_low = 0.95}\n'; \
+	   printf '[[corner]]\nname = "ff_rwcs"\nprocess = "ff"\nres = "wcs"\ncap = "wcs"\nvdd = 1.32\ntemp = 85\nparams = {vdd_low = 1.05}\n'; \
+	   for b in column_read blr_bias rowdec_check read_mc wake; do printf '[[bench]]\nname = "%s"\ndeck = "benches/%s.sp"\nminutes = 60\n' $$b $$b; done; \
+	 } > $@
+
+crossings: netlists $(CROSS)/cross.toml
+	@rm -rf $(CROSS)/out-* && mkdir -p $(CROSS)
+	-signoff sim $(CROSS)/cross.toml column_read blr_bias --corner sf,fs --at vdd=0.95,1.32 --at temp=0,85 -j $(CROSS_J) --out $(CROSS)/out-skew > $(CROSS)/skew.txt 2>&1
+	-signoff sim $(CROSS)/cross.toml column_read blr_bias --corner ss --at vdd=0.95 --at temp=0 -j $(CROSS_J) --out $(CROSS)/out-slowcold > $(CROSS)/slowcold.txt 2>&1
+	-signoff sim $(CROSS)/cross.toml column_read blr_bias --corner ff --at vdd=0.95,1.05 --at temp=85 -j $(CROSS_J) --out $(CROSS)/out-fasthot > $(CROSS)/fasthot.txt 2>&1
+	-signoff sim $(CROSS)/cross.toml column_read blr_bias rowdec_check wake --corner ss_rbcs,ff_rwcs -j $(CROSS_J) --out $(CROSS)/out-passives > $(CROSS)/passives.txt 2>&1
+	-signoff sim $(CROSS)/cross.toml rowdec_check wake --corner sf,fs --at vdd=1.08,1.32 --at temp=0,85 -j $(CROSS_J) --out $(CROSS)/out-skewfast > $(CROSS)/skewfast.txt 2>&1
+	-signoff sim $(CROSS)/cross.toml rowdec_check --corner ff --at vdd=1.08 --at vdd_low=0.95 --at temp=85 -j $(CROSS_J) --out $(CROSS)/out-fasthotfast > $(CROSS)/fasthotfast.txt 2>&1
+	-signoff sim $(CROSS)/cross.toml wake --corner ff --at temp=0 -j $(CROSS_J) --out $(CROSS)/out-fastcold > $(CROSS)/fastcold.txt 2>&1
+	-signoff sim $(CROSS)/cross.toml read_mc --corner sf,fs --at speed=0,1 --at temp=0,85 --samples 40 -j $(CROSS_J) --out $(CROSS)/out-readmc > $(CROSS)/readmc.txt 2>&1
+	$(MAKE) crossings-report
+
+crossings-report:
+	$(PYTHON) benches/crossings_doc.py $(CROSS) doc/crossings.md
+
+# The slice's picture for the documents (committed; made by layout/plot_layout.py)
+.PHONY: layout-png
+layout-png: build/layout/column.gds
+	$(PYTHON) layout/plot_layout.py build/layout/column.gds doc/img/column_layout.png

@@ -13,7 +13,6 @@ westandby-sram blr_bias: the BLR retention bias loaded by sixteen columns, from 
 * delivers into the sixteen columns (negative: the columns' leakage pushes current in, which the
 * sink must take); dout_ret_mv = the highest DOUT of column 0 in RET (its Q stage holds it at 0).
 .options trtol=1
-.include design/column.spice
 .include design/refcol.spice
 .param tramp=1u tend=30u
 

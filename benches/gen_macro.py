@@ -14,7 +14,8 @@ import sys
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
-LEVELS = ["westandby_sram", "ctrl", "retseq", "header", "rowdec", "sae_delay", "column", "refcol"]
+# the column is a drawn block: signoff's netlist gives its extraction (or its schematic)
+LEVELS = ["westandby_sram", "ctrl", "retseq", "header", "rowdec", "sae_delay", "refcol"]
 PINS = ["CLK", "EN", "WE", "A0", "A1", "A2", "A3"] + [f"D{i}" for i in range(16)] + ["SPEED", "RET"]
 T_RAMP = 100e-9      # VDD ramp, RET held at 1
 T_RET_OFF = 150e-9   # RET falls

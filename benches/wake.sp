@@ -7,7 +7,6 @@
 .include design/header.spice
 .include design/rowdec.spice
 .include design/sae_delay.spice
-.include design/column.spice
 .include design/refcol.spice
 
 * supplies: the macro's own (metered) and the bench's drivers and loads

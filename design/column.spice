@@ -26,7 +26,4 @@ XSA BLL DBL SAE SO VDDP VSS sense_amp
 * Q stage: DOUT = OUT and not ISO, held at 0 in retention by the NOR's NMOS on ISO
 XQ DOUT ISO SO VDDP VSS sg13g2_nor2b_1
 
-* wire estimate until the slice is extracted: 40 um of minimum Metal2 at 0.2 fF/um on each line
-XWLL BLL VSS cparasitic c=8f
-XWLR BLR VSS cparasitic c=8f
 .ends column

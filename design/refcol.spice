@@ -10,9 +10,11 @@ XDAW DBL VSS VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=16 m=1 as=1.088p ad=1.088p p
 * reference step: CREF, discharged while DWL is low, pulls DBL down by VDD x CREF / (CREF + CDBL)
 * when DWLB falls; DBL then floats there however long the tap
 XINV DWLB DWL VDD VSS sg13g2_inv_1
-* 4.2 x 4.2 um, about 26 fF against CDBL of 270-305 fF: 72-77 mV at 0.95 V, 115-119 mV at 1.32 V
-XCREF DBL DWLB cap_cmim w=4.2e-6 l=4.2e-6 m=1
+* 4.6 x 4.6 um, about 31 fF: sized for the 16 extracted columns' DBL line (4.3 fF each), which
+* raised CDBL some 20% above the schematic's 270-305 fF
+XCREF DBL DWLB cap_cmim w=4.6e-6 l=4.6e-6 m=1
 
-* wire estimate: 104 um of minimum Metal2 along the dummy column and across the amplifiers
-XWIRE DBL VSS cparasitic c=21f
+* wire estimate: 40 um of minimum Metal2 along the dummy column; the line across the sixteen
+* amplifiers is in each drawn column's extraction (4.3 fF a column)
+XWIRE DBL VSS cparasitic c=8f
 .ends refcol

@@ -59,39 +59,7 @@ XR12 p0_0 p1_3 actb wrb ISO WL1_12 WL2_12 VDDP VSS wl_driver
 XR13 p0_1 p1_3 actb wrb ISO WL1_13 WL2_13 VDDP VSS wl_driver
 XR14 p0_2 p1_3 actb wrb ISO WL1_14 WL2_14 VDDP VSS wl_driver
 XR15 p0_3 p1_3 actb wrb ISO WL1_15 WL2_15 VDDP VSS wl_driver
-* WL wires: 48 um each, 10 fF
-XCW1_0 WL1_0 VSS cparasitic c=10f
-XCW2_0 WL2_0 VSS cparasitic c=10f
-XCW1_1 WL1_1 VSS cparasitic c=10f
-XCW2_1 WL2_1 VSS cparasitic c=10f
-XCW1_2 WL1_2 VSS cparasitic c=10f
-XCW2_2 WL2_2 VSS cparasitic c=10f
-XCW1_3 WL1_3 VSS cparasitic c=10f
-XCW2_3 WL2_3 VSS cparasitic c=10f
-XCW1_4 WL1_4 VSS cparasitic c=10f
-XCW2_4 WL2_4 VSS cparasitic c=10f
-XCW1_5 WL1_5 VSS cparasitic c=10f
-XCW2_5 WL2_5 VSS cparasitic c=10f
-XCW1_6 WL1_6 VSS cparasitic c=10f
-XCW2_6 WL2_6 VSS cparasitic c=10f
-XCW1_7 WL1_7 VSS cparasitic c=10f
-XCW2_7 WL2_7 VSS cparasitic c=10f
-XCW1_8 WL1_8 VSS cparasitic c=10f
-XCW2_8 WL2_8 VSS cparasitic c=10f
-XCW1_9 WL1_9 VSS cparasitic c=10f
-XCW2_9 WL2_9 VSS cparasitic c=10f
-XCW1_10 WL1_10 VSS cparasitic c=10f
-XCW2_10 WL2_10 VSS cparasitic c=10f
-XCW1_11 WL1_11 VSS cparasitic c=10f
-XCW2_11 WL2_11 VSS cparasitic c=10f
-XCW1_12 WL1_12 VSS cparasitic c=10f
-XCW2_12 WL2_12 VSS cparasitic c=10f
-XCW1_13 WL1_13 VSS cparasitic c=10f
-XCW2_13 WL2_13 VSS cparasitic c=10f
-XCW1_14 WL1_14 VSS cparasitic c=10f
-XCW2_14 WL2_14 VSS cparasitic c=10f
-XCW1_15 WL1_15 VSS cparasitic c=10f
-XCW2_15 WL2_15 VSS cparasitic c=10f
+* the WL wires are in the drawn columns' extraction (2.2 fF a column)
 *
 * dummy row: both select inputs on VDDP (always selected), WRB on VDDP (its WL2 stays at 0 and
 * makes no edges); DWL = NOR3(0, ACTB, ISO) is a copy of a WL1.
@@ -101,5 +69,6 @@ XRD VDDP VDDP actb VDDP ISO DWL dwl2 VDDP VSS wl_driver
 * These widths follow cell8t's AR and SB: change them with the cell.
 XMDA VSS DWL VSS VSS sg13_lv_nmos w=3.2u l=0.13u ng=16 m=1 as=1.088p ad=1.088p pd=7.08u ps=7.08u
 XMDB VSS DWL VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=16 m=1 as=1.632p ad=1.632p pd=10.28u ps=10.28u
-XCDW DWL VSS cparasitic c=10f
+* DWL's wire as a WL1's across the sixteen drawn columns (extracted, 2.2 fF each)
+XCDW DWL VSS cparasitic c=36f
 .ends rowdec

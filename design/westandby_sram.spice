@@ -36,13 +36,8 @@ Xsae DWL SPD RD SAE DONE VDDP VSS sae_delay
 Xref DWL PCB DBL VDDR VSS refcol
 Xbias VDDB VSS BLR_BIAS blr_bias
 
-* wire estimates: a control line along the 16 columns (about 120 um of Metal2), 20 fF; a latched
-* data line, 10 fF
-XCpcb PCB VSS cparasitic c=20f
-XCwen WEN VSS cparasitic c=20f
-XCsae SAE VSS cparasitic c=20f
-XCiso ISO VSS cparasitic c=20f
-XCisob ISOB VSS cparasitic c=20f
+* wire estimate: a latched data line from its latch to its column, 10 fF; the control lines
+* along the columns (PCB, WEN, SAE, ISO, ISOB) are in the drawn columns' extraction
 XCd0 DL0 VSS cparasitic c=10f
 XCd1 DL1 VSS cparasitic c=10f
 XCd2 DL2 VSS cparasitic c=10f

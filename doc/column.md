@@ -2,9 +2,9 @@
 
 The column is the slice to be drawn: sixteen `cell8t`, the BLL precharge, the CMOS write driver
 with the BLR keeper, the sense amplifier and the Q stage. `refcol` makes the dummy bitline DBL that
-all sixteen sense amplifiers take as REF. `blr_bias` holds the BLR lines in retention. Every figure
-below comes from the schematic (xschem leaves netlisted by `make netlists`, levels above in
-hand-written SPICE) with estimated wire loads. None comes from an extracted layout.
+all sixteen sense amplifiers take as REF. `blr_bias` holds the BLR lines in retention. The column is
+drawn (below, Layout) and the benches simulate its extraction; the figures in the tables say
+whether they come from the schematic or the extracted slice.
 
 ## Blocks and ports
 
@@ -67,7 +67,7 @@ reset PMOS directly, with no clock stages of its own. 22 devices (21 MOS and one
 | M5, M6 (latch PMOS) | 1.0/0.13 | |
 | MT (tail) | 2.0/0.13 | a weaker tail slowed the decision and barely lowered the offset |
 | reset PMOS (four) | 0.5/0.13 | |
-| S/R inverters | 0.5/0.3 and 0.3/0.3 | equal loads on both latch nodes, whatever OUT holds |
+| S/R inverters | 0.5/0.13 and 0.3/0.13 | equal loads on both latch nodes, whatever OUT holds |
 | MSET, MRESET | 0.6/0.13 | NMOS setters that pull OUT or OUTB past the keeper |
 | keeper latch | 0.3/0.13 | holds OUT until the next SAE |
 | CBALANCE (MIM) | 2.7 x 2.7 | about 11 fF from REF to VSS |
@@ -111,7 +111,52 @@ leakage (100:1). It stays above the leakage into the BLRs at ff (39 nA against 9
 19 nA at tt. There is no feedback amplifier and no start-up node, because the resistor sets the
 current from VDD.
 
-## Wire loads assumed
+## Layout
+
+The slice is drawn in Magic Tcl, one script a block (layout/cell8t.tcl, precharge.tcl,
+write_driver.tcl, sense_amp.tcl), assembled by layout/column.tcl (`make layout`, which writes
+build/layout/column.gds). It is 4.8 um wide and 105.09 um tall (504.4 um2).
+
+![column slice, bottom at the left](img/column_layout.png)
+
+| block (bottom to top) | height (um) | notes |
+|---|---|---|
+| Q stage | 4.4 | kit sg13g2_nor2b_1 from the kit's GDS, rails carried to the tracks |
+| sense_amp | 34.35 | input pair as ABBA over BAAB, 2.0/0.30 fingers, poly dummies at both ends of each row; latch NMOS as M3 M4 M4 M3 with dummies; CBALANCE over the pair |
+| write_driver | 22.2 | VDDP well at the bottom, VDD well at the top, 1.8 um apart; bitline drivers at the top edge |
+| precharge | 1.6 | one PMOS |
+| cell8t x 16 | 2.54 each | every odd row flipped, so row pairs share the VDD rail and well |
+
+Every block carries the Metal2 tracks at fixed x (VSS 0-0.38, BLL 0.9-1.1, DIN 1.7-1.9, BLR
+2.5-2.7, VDDP 3.5-3.88, VDD 4.42-4.8 um); the control lines (WL1, WL2 on Metal1; PCB, WEN, ISO,
+ISOB, BLR_BIAS, SAE and DBL on Metal3) run across the full width, so that columns abut side by
+side. ISO reaches the Q stage on a Metal4 strap over the amplifier.
+
+Checks, from `signoff run signoff/column.toml` on this layout: zero DRC errors in the kit's KLayout
+deck (density and antenna rules are not run by it), and an LVS match of 237 devices and 119 nets.
+The project's own measure of two kit rules (`make kitrules`, layout/kitrules.py) finds every N+
+area outside NWell within 6.24 um of a substrate tie (LU.b asks 20 um), and no space under the
+wide-line rules (15 Metal1 parts are wider than 0.3 um and 2 Metal5 parts wider than 0.39 um;
+no Metal2 to Metal4 line is wider than 0.39 um).
+
+Wiring capacitance of the extraction (capacitance only, Magic), per column:
+
+| net | wiring (fF) | the schematic's estimate (fF) |
+|---|---|---|
+| BLL | 22.1 | 8 |
+| BLR | 12.9 | 8 |
+| DBL line across the column | 4.3 | 0.8 (21 fF over 16 columns, in refcol) |
+| SAE, WEN, ISO | 4.7, 4.5, 6.0 | 1.25 each (20 fF over 16 columns) |
+| each WL1, WL2 | 2.2 | 0.6 (10 fF over 16 columns) |
+| amplifier Di, Dr | 8.5, 6.9 | none |
+
+The estimated wire loads that the extraction now holds were taken out of the levels above
+(rowdec's WL wires, the control lines' estimates in westandby_sram, the part of refcol's DBL wire
+across the amplifiers); DWL keeps an estimate equal to the extracted WL1 wiring (36 fF). Di and Dr
+differ by 1.6 fF: Di couples 3.7 fF to the DIN track beside its lane, Dr 2.2 fF to VDDP. The
+offset benches (sa_offset, read_mc) still simulate the schematic amplifier.
+
+## Wire loads assumed on the schematic
 
 - **BLL and BLR:** sixteen cell pitches of about 2 um plus about 8 um to the periphery: 40 um of
   minimum-width Metal2 at 0.2 fF/um (plate, fringe and couplings to both neighbours). That gives

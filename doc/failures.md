@@ -93,6 +93,17 @@
 - **A larger trtol did not pay.** With trtol=20 on macro_fast at tt, ngspice took 10.8 Newton
   iterations a time point (3.7 at the default) and stopped with 'timestep too small' in the
   twentieth access. The march benches keep the default trtol.
+- **A looser charge tolerance did not pay either (CI time, third attempt).**
+  - Run alone at tt on the decks as committed, one thread: macro_access_fast at 1.2 V, 0 C took
+    255 s for 2,994 time points and 11,088 Newton iterations (757 points and 64 s of them before
+    the first CLK, so about 280 points an access). With chgtol = 1e-13 (ten times the default) it
+    took 150 s and 6,472 iterations, but t_access read 2.042 against 1.923 ns (6.2% long); with
+    1e-12, 32 of its 64 bits read wrong. macro_fast at 1.08 V and macro_low at 0.95 V with 1e-13
+    stopped with 'timestep too small' at 174 ns, in the wake.
+  - Cause: the error control that sets the step in each access is what keeps the reads right;
+    loosening it trades accuracy, not just time.
+  - Not mended: the decks keep the default chgtol. What is left is fewer devices (the periphery
+    is about half of them) and fewer events an access.
 - **In retention PCB was not clamped.** PCB comes from a buf_4 on VDDP, and the clamp on ISO sat
   one stage earlier. With VDDP collapsed the buffer holds nothing: in the VDD ramp PCB rose to
   0.24 V while VDDP sat at 0.11 V. Fix: an NMOS on ISO from PCB itself to VSS in ctrl.
@@ -183,3 +194,42 @@ The first design above was replaced: its isolated pair gates floated through the
 - **Not mended:** the decision takes 518 ps at ss 1.08 V 0 C against a 0.25 ns budget (the access
   still meets its limit), and at ss 0.95 V every offset sample shows about 60 mV of hysteresis,
   cause not found (signoff/pending).
+
+## column slice layout
+
+- **Magic's ntap and ptap types broke the cell's extraction.** `ntap` writes nBuLay (32/0) under
+  the whole NWell: the deck flagged NBL.a and LVS read the well as a pnp area, losing both PMOS.
+  `ptap` came out disconnected from the substrate. Fix: every tie is drawn as psd/psc or nsd/nsc.
+- **Ties of 0.30 x 0.30 um were too small** (Act.d area, pSD.k area). Fix: 0.40 x 0.53 um
+  substrate ties and 0.40 x 0.35 um well ties.
+- **The mirrored cell stack failed with a Metal1 VSS rail on the cell edge.** Neighbours' via1s
+  came 0.02 um apart (V1.b) and the merged rail needed M1.e space to the wordlines. Fix: VSS on a
+  Metal3 line with Metal2 straps, which also made the cell 0.23 um lower (2.54 um pitch).
+- **Via pads and diffusion steps near gates in the write driver** gave 56 M1.b, 2 Gat.d and one
+  Cnt.e errors. Fix: 0.25 um from a gate to any contact whose strap or via crosses that gate's
+  poly contact, and diffusion widened only 0.14 um or more from the next gate.
+- **The amplifier's first cut had 19 DRC errors** (via1 end caps, small Metal1 and Metal2 areas,
+  a short dummy), and mirrored neighbours met at the VSS vias and tie columns. Fix: end-capped
+  via pads, larger pads, full-length dummies, vias and ties moved off the shared edge.
+- **Magic's `save build/layout/NAME.mag` renamed the cell to its path.** Fix: each block script
+  sets the cell's file path (or saves from inside build/layout).
+- **The Q stage's OUT jog left a 0.165 um Metal2 notch** (M2.b) beside its via pad. Fix: the jog
+  is as tall as the pad.
+- **The read got 0.38-0.48 ns slower once the benches simulated the extracted column.** At ss
+  1.08 V, macro_access_fast read t_access 3.791 ns at 0 C and 3.720 ns at 85 C (3.315 and 3.229 ns
+  on the schematic), against 3.5 ns. Split at 0 C, reading 1: CLK to WL1 1.99 ns, DWL to SAE
+  0.66 ns, SAE to OUT 0.81 ns and OUT to Q 0.29 ns; reading 0 takes 3.38 ns, its OUT falling
+  through the 0.6 um reset NMOS in 0.11 ns where a rising OUT waits 0.28 ns for the 0.3 um keeper
+  PMOS. Cause: the extraction's wiring, BLL 22 fF against the 8 fF estimated (27 fF before the
+  amplifier's BLL track was cut short at its IN contact), the control lines 4.5-6 fF a column
+  against 1.25 fF estimated, SO 4.4 fF, and the amplifier's own nodes. The estimates that the
+  extraction now holds were taken out of rowdec, westandby_sram and refcol. Attempts, each on
+  the extracted netlist of macro_access_fast at ss 0 C with the device sizes edited:
+  - CREF 5.0 and 5.6 um: the read-1 margin at SAE rose from 79 to 119 mV but t_access moved
+    only to 3.788 and 3.785 ns. The decision is not what is slow.
+  - Keeper PMOS 0.8 um and setters 1.2 um, and the Q stage's devices twice as wide (as in
+    sg13g2_nor2b_2): 3.570 ns.
+  - As above with the FAST tap's replica stack 1.5 times wider: DWL to SAE 0.625 ns, 3.539 ns.
+  - The Q stage as a NOR2 on OUTB, which falls first when reading 1: 3.581 ns (reading 0 then
+    waits for OUTB to rise).
+  - Not mended: t_access_fast stands in signoff/pending. Next: the CLK-to-WL path, 1.99 ns.

@@ -13,7 +13,7 @@ PYTHON ?= python3
 all: netlists layout
 
 # The main job: the whole macro at the typical corner (FAST, the march at 1.08 and 1.32 V).
-tt: netlists
+tt: netlists layout
 	signoff sim signoff/westandby.toml macro_fast --corner tt
 
 # The whole-macro decks are generated: rewrite them after editing benches/gen_macro.py.
@@ -130,10 +130,10 @@ rowdec-check: netlists
 # The result is kept in doc/runs/decoder_alias.txt (what signoff printed, and the time it took).
 ALIAS := build/alias
 .PHONY: alias-run
-alias-run: netlists
+alias-run: netlists layout
 	rm -rf $(ALIAS) && mkdir -p $(ALIAS)/build doc/runs
 	cp -r design benches signoff Makefile $(ALIAS)/
-	cp -r build/netlist $(ALIAS)/build/
+	cp -r build/netlist build/layout $(ALIAS)/build/
 	cd $(ALIAS) && patch -p1 < $(CURDIR)/tests/faults/decoder_alias.patch
 	cd $(ALIAS) && { echo "# make alias-run: tests/faults/decoder_alias.patch applied to a copy;"; \
 	  echo "# signoff sim signoff/westandby.toml macro_fast --corner tt --at vdd=1.2, schematic"; \
@@ -152,10 +152,10 @@ $(EXTRA)/extra.toml: signoff/westandby.toml
 	   printf '[[bench]]\nname = "macro_low"\ndeck = "benches/macro_low.sp"\nminutes = 150\n'; \
 	   printf '[[bench]]\nname = "macro_ret_data"\ndeck = "benches/macro_ret_data.sp"\nminutes = 150\n'; } > $@
 
-low: netlists $(EXTRA)/extra.toml
+low: netlists layout $(EXTRA)/extra.toml
 	signoff sim $(EXTRA)/extra.toml macro_low --corner tt --at vdd=0.95 --out $(EXTRA)/low
 
-ret-data: netlists $(EXTRA)/extra.toml
+ret-data: netlists layout $(EXTRA)/extra.toml
 	signoff sim $(EXTRA)/extra.toml macro_ret_data --corner tt,ss,ff -j 3 --out $(EXTRA)/ret-data
 
 # Step check: a whole-macro bench at tt 1.2 V as committed and again with trtol and the largest
@@ -164,7 +164,7 @@ ret-data: netlists $(EXTRA)/extra.toml
 STEP_BENCHES ?= macro_access_fast
 STEP := build/step
 .PHONY: step-check step-check-report
-step-check: netlists
+step-check: netlists layout
 	@rm -rf $(STEP) && mkdir -p $(STEP)
 	@{ echo 'include = "$(CURDIR)/signoff/westandby.limits.toml"'; sed -n '/^\[library\]/,/^options/p' signoff/westandby.toml; } > $(STEP)/step.toml
 	@for b in $(STEP_BENCHES); do \
@@ -193,7 +193,7 @@ step-check-report:
 # read back (15450 old, 50085 new), whether it is the new one, and edge_ok.
 RET_EDGE_STEPS ?= -3e-10,0,3e-10,3.5e-10,4e-10,5e-10,1e-9,2e-9
 .PHONY: ret-edge ret-edge-report
-ret-edge: netlists
+ret-edge: netlists layout
 	@rm -rf build/ret_edge && mkdir -p build/ret_edge
 	@{ echo 'include = "$(CURDIR)/signoff/westandby.limits.toml"'; sed -n '/^\[library\]/,/^options/p' signoff/westandby.toml; \
 	   printf '[[bench]]\nname = "ret_edge"\ndeck = "benches/ret_edge.sp"\nminutes = 60\n'; } > build/ret_edge/edge.toml
@@ -225,7 +225,7 @@ $(CROSS)/cross.toml: signoff/westandby.toml
 	   for b in column_read blr_bias rowdec_check read_mc wake; do printf '[[bench]]\nname = "%s"\ndeck = "benches/%s.sp"\nminutes = 60\n' $$b $$b; done; \
 	 } > $@
 
-crossings: netlists $(CROSS)/cross.toml
+crossings: netlists layout $(CROSS)/cross.toml
 	@rm -rf $(CROSS)/out-* && mkdir -p $(CROSS)
 	-signoff sim $(CROSS)/cross.toml column_read blr_bias --corner sf,fs --at vdd=0.95,1.32 --at temp=0,85 -j $(CROSS_J) --out $(CROSS)/out-skew > $(CROSS)/skew.txt 2>&1
 	-signoff sim $(CROSS)/cross.toml column_read blr_bias --corner ss --at vdd=0.95 --at temp=0 -j $(CROSS_J) --out $(CROSS)/out-slowcold > $(CROSS)/slowcold.txt 2>&1

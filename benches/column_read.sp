@@ -14,7 +14,7 @@ westandby-sram column_read: the column slice writing and reading both data value
 * VDD/2; margin1_mv = V(BLL) - V(DBL) at SAE reading 1; margin0_mv = V(DBL) - V(BLL) at SAE reading
 * 0; dvref_mv = VDD - V(DBL) at SAE (the reference as the amplifiers take it), dvstep_mv = the same
 * 0.1 ns before SAE crosses VDD/2 (the step that CREF makes); swing0_mv = VDD - V(BLL) at SAE reading 0;
-* sense_ps = SAE 50 % to the amplifier's OUT 50 %, the slower read; read_ok = 1 if DOUT was 1 after
+* sense_ps = SAE 50 % to the amplifier's OUTB 50 %, the slower read; read_ok = 1 if DOUT was 1 after
 * the read of 1 and through the write that follows, and 0 after the read of 0.
 .options trtol=1
 .include design/refcol.spice
@@ -139,7 +139,7 @@ XS15 bl15 dbl sae so15 vddp 0 sense_amp
 * alternate (odd 1, even 0)
 .ic v(xcol.xc0.q)=0 v(xcol.xc0.qb)={vdd}
 * the sense amplifier's latch starts at 0, so the read of 1 must flip it
-.ic v(xcol.so)=0 v(xcol.xsa.outb)={vdd}
+.ic v(xcol.sob)={vdd} v(xcol.xsa.out)=0
 .ic v(xcol.xc1.q)=0 v(xcol.xc1.qb)={vdd}
 .ic v(xcol.xc2.q)=0 v(xcol.xc2.qb)={vdd}
 .ic v(xcol.xc3.q)=0 v(xcol.xc3.qb)={vdd}
@@ -171,7 +171,7 @@ XS15 bl15 dbl sae so15 vddp 0 sense_amp
 .ic v(xk14.q)=0 v(xk14.qb)={vdd}
 .ic v(xk15.q)={vdd} v(xk15.qb)=0
 
-.save v(vdd) v(sae) v(wl1_0) v(dbl) v(dout) v(xcol.bll) v(xcol.xc0.q) v(xcol.xc0.qb) v(xcol.so)
+.save v(vdd) v(sae) v(wl1_0) v(dbl) v(dout) v(xcol.bll) v(xcol.xc0.q) v(xcol.xc0.qb) v(xcol.sob)
 
 .control
 set num_threads=1
@@ -243,11 +243,11 @@ if ok > 0
   let dvref_mv = 1000 * (vdd1 - dbl1)
   let dvstep_mv = 1000 * (vdd1 - dblp1)
   let swing0_mv = 1000 * (vdd0 - bll0)
-  let son = v(xcol.so)/vn
+  let son = v(xcol.sob)/vn
   let to1 = -1
   let to0 = -1
-  meas tran to1 when son=0.5 rise=1 td=$&ts1
-  meas tran to0 when son=0.5 fall=1 td=$&ts0
+  meas tran to1 when son=0.5 fall=1 td=$&ts1
+  meas tran to0 when son=0.5 rise=1 td=$&ts0
   let sense_ps = 1e12 * (to1 - ts1)
   if to0 - ts0 > to1 - ts1
     let sense_ps = 1e12 * (to0 - ts0)

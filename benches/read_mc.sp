@@ -103,7 +103,7 @@ XS15 bl15 dbl sae so15 vddp 0 sense_amp
 * row 0 holds 1, rows 1-15 hold 0 (the worst leakage onto BLL while reading 1); the latch
 * starts at the value opposite to each read
 .ic v(xcol.xc0.q)={vs} v(xcol.xc0.qb)=0
-.ic v(xcol.so)=0 v(xcol.xsa.outb)={vs}
+.ic v(xcol.sob)={vs} v(xcol.xsa.out)=0
 .ic v(xcol.xc1.q)=0 v(xcol.xc1.qb)={vs}
 .ic v(xcol.xc2.q)=0 v(xcol.xc2.qb)={vs}
 .ic v(xcol.xc3.q)=0 v(xcol.xc3.qb)={vs}
@@ -120,7 +120,7 @@ XS15 bl15 dbl sae so15 vddp 0 sense_amp
 .ic v(xcol.xc14.q)=0 v(xcol.xc14.qb)={vs}
 .ic v(xcol.xc15.q)=0 v(xcol.xc15.qb)={vs}
 
-.save v(vdd) v(sae) v(dwl) v(dbl) v(dout) v(xcol.bll) v(xcol.so)
+.save v(vdd) v(sae) v(dwl) v(dbl) v(dout) v(xcol.bll)
 
 .control
 set num_threads=1
@@ -129,7 +129,6 @@ let ok = 1
 let vn = v(vdd)
 let saen = v(sae)/vn
 let dwln = v(dwl)/vn
-let son = v(xcol.so)/vn
 let bll = v(xcol.bll)
 let dbl = v(dbl)
 let ts1 = -1

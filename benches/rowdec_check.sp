@@ -61,10 +61,44 @@ XDUT a0 a1 a2 a3 act wr iso
 + wl2_0 wl2_1 wl2_2 wl2_3 wl2_4 wl2_5 wl2_6 wl2_7 wl2_8 wl2_9 wl2_10 wl2_11 wl2_12 wl2_13 wl2_14 wl2_15
 + dwl vddp_r 0 rowdec
 XSD dwl spd rd sae done vddp_s 0 sae_delay
-* SAE load: 16 sense amps' clock gates (tail NMOS 2 um and reset PMOS 2 um each) and 48 um of wire
+* WL wires as the drawn columns' extraction gives them, 2.2 fF a column over sixteen columns
+XWW1_0 wl1_0 0 cparasitic c=35f
+XWW2_0 wl2_0 0 cparasitic c=35f
+XWW1_1 wl1_1 0 cparasitic c=35f
+XWW2_1 wl2_1 0 cparasitic c=35f
+XWW1_2 wl1_2 0 cparasitic c=35f
+XWW2_2 wl2_2 0 cparasitic c=35f
+XWW1_3 wl1_3 0 cparasitic c=35f
+XWW2_3 wl2_3 0 cparasitic c=35f
+XWW1_4 wl1_4 0 cparasitic c=35f
+XWW2_4 wl2_4 0 cparasitic c=35f
+XWW1_5 wl1_5 0 cparasitic c=35f
+XWW2_5 wl2_5 0 cparasitic c=35f
+XWW1_6 wl1_6 0 cparasitic c=35f
+XWW2_6 wl2_6 0 cparasitic c=35f
+XWW1_7 wl1_7 0 cparasitic c=35f
+XWW2_7 wl2_7 0 cparasitic c=35f
+XWW1_8 wl1_8 0 cparasitic c=35f
+XWW2_8 wl2_8 0 cparasitic c=35f
+XWW1_9 wl1_9 0 cparasitic c=35f
+XWW2_9 wl2_9 0 cparasitic c=35f
+XWW1_10 wl1_10 0 cparasitic c=35f
+XWW2_10 wl2_10 0 cparasitic c=35f
+XWW1_11 wl1_11 0 cparasitic c=35f
+XWW2_11 wl2_11 0 cparasitic c=35f
+XWW1_12 wl1_12 0 cparasitic c=35f
+XWW2_12 wl2_12 0 cparasitic c=35f
+XWW1_13 wl1_13 0 cparasitic c=35f
+XWW2_13 wl2_13 0 cparasitic c=35f
+XWW1_14 wl1_14 0 cparasitic c=35f
+XWW2_14 wl2_14 0 cparasitic c=35f
+XWW1_15 wl1_15 0 cparasitic c=35f
+XWW2_15 wl2_15 0 cparasitic c=35f
+* SAE load: 16 sense amps' clock gates (tail NMOS 2 um and reset PMOS 2 um each) and the SAE line
+* of sixteen drawn columns (4.7 fF each, extracted)
 XMSN 0 sae 0 0 sg13_lv_nmos w=32u l=0.13u ng=16 m=1 as=10.88p ad=10.88p pd=64.68u ps=64.68u
 XMSP vctl sae vctl vctl sg13_lv_pmos w=32u l=0.13u ng=16 m=1 as=10.88p ad=10.88p pd=64.68u ps=64.68u
-XCS sae 0 cparasitic c=10f
+XCS sae 0 cparasitic c=75f
 * DONE load: one kit input in the control
 XLD doneb done vctl 0 sg13g2_inv_1
 *

@@ -20,13 +20,13 @@ VSAE sae_s 0 PWL(0 0 {tsae-tedge/2} 0 {tsae+tedge/2} {vdd})
 XBSAE sae sae_s vddp 0 sg13g2_buf_4
 XWSAE sae 0 cparasitic c=60f
 
-XSA in ref sae out vddp 0 sense_amp
-* OUT drives the column's Q stage
-XQ dout 0 out vddp 0 sg13g2_nor2b_1
+XSA in ref sae outb vddp 0 sense_amp
+* OUTB drives the column's Q stage
+XQ dout 0 outb vddp 0 sg13g2_nor2_2
 
-.ic v(out)={ostart*vdd} v(xsa.outb)={(1-ostart)*vdd}
+.ic v(xsa.out)={ostart*vdd} v(outb)={(1-ostart)*vdd}
 
-.save v(out) v(sae)
+.save v(outb) v(sae)
 
 .control
 set num_threads=1
@@ -55,13 +55,13 @@ while st < 2
     alterparam voff = $vv
     reset
     tran 2p 2.2n
-    meas tran vo find v(out) at=2.1n
+    meas tran vo find v(outb) at=2.1n
     meas tran vs find v(sae) at=2.1n
     set vos = "$&vo"
     set vss = "$&vs"
     destroy all
     let one = 0
-    if $vos > 0.5 * $vss
+    if $vos < 0.5 * $vss
       let one = 1
     end
     if k = 0

@@ -22,8 +22,9 @@ XC15 BLL BLR WL1_15 WL2_15 VDD VSS cell8t
 
 XPC BLL PCB VDD precharge
 XWD BLL BLR BLR_BIAS DIN WEN ISO ISOB VDD VDDP VSS write_driver
-XSA BLL DBL SAE SO VDDP VSS sense_amp
-* Q stage: DOUT = OUT and not ISO, held at 0 in retention by the NOR's NMOS on ISO
-XQ DOUT ISO SO VDDP VSS sg13g2_nor2b_1
+XSA BLL DBL SAE SOB VDDP VSS sense_amp
+* Q stage: DOUT = NOR(ISO, OUTB), held at 0 in retention by the NOR's NMOS on ISO. OUTB is the
+* latch side that a setter pulls down, so both read values reach Q through one fast edge.
+XQ DOUT ISO SOB VDDP VSS sg13g2_nor2_2
 
 .ends column

@@ -105,22 +105,22 @@ C {lab_pin.sym} 1420 270 0 0 {name=l57 lab=R}
 C {lab_pin.sym} 1380 300 0 0 {name=l58 lab=Xn}
 C {lab_pin.sym} 1420 330 0 0 {name=l59 lab=VSS}
 C {lab_pin.sym} 1420 300 0 0 {name=l60 lab=VSS}
-T {MSET, MRESET 0.6/0.13 pull OUTB or OUT down past the 0.3/0.13 keeper; both are off
-while S = R = 0, so OUT holds until the next SAE} 1100 470 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=MSET l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u
+T {MSET, MRESET 1.2/0.13 pull OUTB or OUT down past the 0.8/0.13 keeper PMOS, which sets the
+other side's rise; both are off while S = R = 0, so OUTB holds until the next SAE} 1100 470 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 500 0 0 {name=MSET l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.408p ad=0.408p ps=3.08u pd=3.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad pd=@pd ps=@ps"}
 C {lab_pin.sym} 1220 470 0 0 {name=l61 lab=OUTB}
 C {lab_pin.sym} 1180 500 0 0 {name=l62 lab=S}
 C {lab_pin.sym} 1220 530 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 1220 500 0 0 {name=l64 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 500 0 0 {name=MRESET l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.204p ad=0.204p ps=1.88u pd=1.88u
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 500 0 0 {name=MRESET l=0.13u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X as=0.408p ad=0.408p ps=3.08u pd=3.08u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad pd=@pd ps=@ps"}
 C {lab_pin.sym} 1420 470 0 0 {name=l65 lab=OUT}
 C {lab_pin.sym} 1380 500 0 0 {name=l66 lab=R}
 C {lab_pin.sym} 1420 530 0 0 {name=l67 lab=VSS}
 C {lab_pin.sym} 1420 500 0 0 {name=l68 lab=VSS}
 T {keeper} 1500 570 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 100 0 0 {name=MKP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 100 0 0 {name=MKP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.272p ad=0.272p ps=2.28u pd=2.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad pd=@pd ps=@ps"}
 C {lab_pin.sym} 1620 70 0 0 {name=l69 lab=VDDP}
 C {lab_pin.sym} 1580 100 0 0 {name=l70 lab=OUTB}
@@ -132,7 +132,7 @@ C {lab_pin.sym} 1620 270 0 0 {name=l73 lab=OUT}
 C {lab_pin.sym} 1580 300 0 0 {name=l74 lab=OUTB}
 C {lab_pin.sym} 1620 330 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 1620 300 0 0 {name=l76 lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1800 100 0 0 {name=MLP l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.102p ad=0.102p ps=1.28u pd=1.28u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 100 0 0 {name=MLP l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X as=0.272p ad=0.272p ps=2.28u pd=2.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad pd=@pd ps=@ps"}
 C {lab_pin.sym} 1820 70 0 0 {name=l77 lab=VDDP}
 C {lab_pin.sym} 1780 100 0 0 {name=l78 lab=OUT}
@@ -152,6 +152,6 @@ C {lab_pin.sym} 0 -470 0 0 {name=l86 lab=VSS}
 C {iopin.sym} -300 -700 0 0 {name=p1 lab=IN}
 C {iopin.sym} -300 -680 0 0 {name=p2 lab=REF}
 C {ipin.sym} -300 -660 0 0 {name=p3 lab=SAE}
-C {opin.sym} -300 -640 0 0 {name=p4 lab=OUT}
+C {opin.sym} -300 -640 0 0 {name=p4 lab=OUTB}
 C {iopin.sym} -300 -620 0 0 {name=p5 lab=VDDP}
 C {iopin.sym} -300 -600 0 0 {name=p6 lab=VSS}

@@ -6,7 +6,10 @@ the test or run that shows it closed, and the result. R1-R9 come from the review
 any circuit, C1-C4 from the second review of the plan, F1-F8 from the review of the first cut, S1
 was found while mending F1, and V1-V8 from the review of plan v4 (the changed sense amplifier,
 header turn-on, FAST tap and dummy decode), held by a reviewer given only the specification and
-the changed plan. Every figure is from the schematic: nothing here comes from an extracted layout.
+the changed plan. L1 and L2 were found once the drawn column went into every bench, and V9-V13
+come from the review of plan change v5 (the amplifier's output and the Q stage), again by a
+reviewer given only the specification and the change. Rows up to V8 give figures from the
+schematic; L1, L2 and V9-V13 from the extracted column with the other blocks on their schematics.
 "CI" means `signoff run signoff/westandby.toml` in `.ci/run` on a clean clone of the commit that
 holds this table.
 
@@ -231,3 +234,52 @@ holds this table.
      - as with the wordline drivers, the VDDP PMOS can only pull toward a collapsed VDDP, and the NMOS clamp on ISO holds the net; PCB's reset value is 0, the clamp's own value, so the two never fight. The plan text on input isolation is superseded by doc/column.md
      - macro_ret (CI)
      - macro_ret (CI): data read back right after retention at tt and ss, ff 256 of 256
+   * - L1
+     - The read slows on the extracted slice (found when the drawn column went into every bench)
+     - macro_access_fast at ss 1.08 V: 3.791 ns at 0 C and 3.720 ns at 85 C, against 3.5 ns; reading 1, a rising OUT waited 0.28 ns for the 0.3 um keeper PMOS, then the NOR2B's inverter
+     - serious
+     - estimates that the extraction now holds taken out of rowdec, westandby_sram and refcol; the amplifier's BLL track cut at its IN contact; plan change v5 (review V9-V13): keeper PMOS 0.8 um, setters 1.2 um, OUTB into a kit NOR2_2 as the Q stage, the FAST tap's replica at three times the cell's widths (doc/failures.md lists the attempts)
+     - macro_access_fast at ss 0 and 85 C on the extracted slice (CI)
+     - RESULT_L1
+   * - L2
+     - The drawn amplifier's drain lanes unequal
+     - extraction: Di 8.5 fF of wiring (3.7 fF of it to the DIN track beside its lane) against Dr 6.9 fF
+     - lesser
+     - DIN taken over the amplifier on Metal4; a VSS shield mirrors the VDDP track beside the Di lane
+     - signoff extract signoff/column.toml column
+     - Di 6.881 fF, Dr 6.935 fF of wiring (helper run of the extraction on this layout)
+   * - V9
+     - Read access not shown at 85 C on the redrawn slice (review of plan change v5)
+     - ss 1.08 V 85 C, after redrawing the output stage and the Q stage
+     - serious
+     - the access benches run at both temperatures on the new extraction
+     - macro_access_fast at ss 0 and 85 C (CI)
+     - see L1
+   * - V10
+     - Read-0 margin with a weak cell and the shorter tap (review of plan change v5)
+     - sf or ss 1.08 V 0 C, a cell at the low end of its read current
+     - serious until shown
+     - none in the circuit: the tap is 30 ps shorter and BLL swings about 0.4 V by SAE at ss; read_mc samples the cell, amplifier, DBL and tap together
+     - read_mc_fast, 40 samples at ss (CI); read_mc at sf in make crossings
+     - RESULT_V10
+   * - V11
+     - Sixteen amplifiers kick the shared DBL (review of plan change v5)
+     - any read of 0; the reviewer was not given CBALANCE
+     - lesser
+     - no change: CBALANCE (R1) gives each amplifier's share of DBL what BLL carries, so the kick is common mode
+     - column_read bll_dip_mv and dbl_dip_mv (CI, column configuration)
+     - RESULT_V11
+   * - V12
+     - dV_ref can fall to 60 mV (review of plan change v5)
+     - ss 0.95 V, ff 85 C bitline leakage while reading 1
+     - lesser
+     - CREF from 4.2 to 4.6 um for the extracted DBL load; the range stays open (signoff/pending: dvref_range)
+     - column_read dvref_mv at every corner (CI, column configuration)
+     - dV_ref at SAE 70.7 mV (ss 0.95 V) to 129.8 mV (ff 1.32 V) on the extracted column; margin1 at least 94.4 mV (dev run of the column configuration)
+   * - V13
+     - Q after waking is undefined until the first read (review of plan change v5)
+     - any corner: RET falls, no read yet; the output latch powered up with VDDP and may hold either value
+     - lesser
+     - no change: Q is defined only after the first read, as it was before the change; the datasheet will say so
+     - none
+     - open (the datasheet is not written yet)

@@ -1,7 +1,8 @@
 # column: one bit of the macro, 4.8 um wide, as its blocks' scripts draw them. From the bottom:
-# the Q stage (kit sg13g2_nor2b_1), sense amplifier, write driver, precharge and sixteen cells,
+# the Q stage (kit sg13g2_nor2_2), sense amplifier, write driver, precharge and sixteen cells,
 # every odd row flipped so that row pairs share their VDD rail and well. The blocks carry the
-# Metal2 tracks (VSS, BLL, DIN, BLR, VDDP, VDD at fixed x); this script joins them across the gaps.
+# Metal2 tracks (VSS, BLL, DIN, BLR, VDDP, VDD at fixed x); this script joins them across the gaps,
+# and takes DIN over the amplifier on Metal4, clear of its input pair's lanes.
 # Writes build/layout/column.gds. Coordinates in um.
 
 foreach block {cell8t precharge write_driver sense_amp} {
@@ -59,18 +60,20 @@ erase labels
 set column::snap [snap list]
 snap internal
 
-# block origins: 0.4 to 0.5 um gaps keep the blocks' edge features apart
+# block origins: 0.3 to 0.8 um gaps keep the blocks' edge features apart (0.8 um above the
+# amplifier, where DIN comes down from Metal4)
+set h_sa [dict get $column::heights sense_amp]
 set y_sa 5.00
-set y_wd [expr {$y_sa + 34.35 + 0.50}]
+set y_wd [expr {$y_sa + $h_sa + 0.80}]
 set y_pc [expr {$y_wd + 22.20 + 0.50}]
 set y_cells [expr {$y_pc + 1.60 + 0.30}]
 set rows 16
 set top [expr {$y_cells + $rows * 2.54}]
 
-# Q stage: DOUT = NOR(ISO, not OUT), the kit cell on VDDP with its rails carried to the tracks
-set x_q 2.10
+# Q stage: DOUT = NOR(ISO, OUTB), the kit cell on VDDP with its rails carried to the tracks
+set x_q 0.50
 set y_q 0.30
-column::place sg13g2_nor2b_1 $x_q $y_q
+column::place sg13g2_nor2_2 $x_q $y_q
 column::place sense_amp 0 $y_sa
 column::place write_driver 0 $y_wd
 column::place precharge 0 $y_pc
@@ -81,11 +84,9 @@ for {set row 0} {$row < $rows} {incr row} {
 # through-tracks: VSS the whole height, the rest across the gaps
 column::rect metal2 0 0 0.38 $top
 foreach {x0 x1 y0 y1} [list \
-    0.90 1.10 [expr {$y_sa + 34.35}] $y_wd \
-    1.70 1.90 0 $y_sa \
-    1.70 1.90 [expr {$y_sa + 34.35}] $y_wd \
+    0.90 1.10 [expr {$y_sa + $h_sa}] $y_wd \
     3.50 3.88 3.86 $y_sa \
-    3.50 3.88 [expr {$y_sa + 34.35}] $y_wd \
+    3.50 3.88 [expr {$y_sa + $h_sa}] $y_wd \
     0.90 1.10 [expr {$y_wd + 22.20}] $y_pc \
     2.50 2.70 [expr {$y_wd + 22.20}] $y_pc \
     4.42 4.80 [expr {$y_wd + 22.20}] $y_pc \
@@ -95,22 +96,23 @@ foreach {x0 x1 y0 y1} [list \
     column::rect metal2 $x0 $y0 $x1 $y1
 }
 
-# Q stage wiring. Its VSS rail reaches the VSS track; its VDD rail crosses the VDDP track.
+# Q stage wiring. Its VSS rail reaches the VSS track, its VDD rail the VDDP track.
 set rail_vss [expr {$y_q}]
 set rail_vdd [expr {$y_q + 3.78}]
 column::rect metal1 0 [expr {$rail_vss - 0.22}] [expr {$x_q + 0.1}] [expr {$rail_vss + 0.22}]
+column::rect metal1 [expr {$x_q + 2.78}] [expr {$rail_vdd - 0.22}] 3.88 [expr {$rail_vdd + 0.22}]
 column::via via1 0.19 $rail_vss
 column::via via1 3.69 $rail_vdd
 
-# B_N from the amplifier's OUT track, which comes down to the pin level and steps left
+# B from the amplifier's OUTB track, which comes down to the pin level and steps left
 set y_in [expr {$y_q + 1.685}]
-set x_bn [expr {$x_q + 0.445}]
-column::via via1 $x_bn $y_in metal2
-column::rect metal2 $x_bn [expr {$y_in - 0.19}] 3.10 [expr {$y_in + 0.19}]
+set x_b [expr {$x_q + 1.96}]
+column::via via1 $x_b $y_in metal2
+column::rect metal2 $x_b [expr {$y_in - 0.19}] 3.10 [expr {$y_in + 0.19}]
 column::rect metal2 2.90 [expr {$y_in - 0.10}] 3.10 [expr {$y_sa + 0.75}]
 
 # A (ISO) from the write driver's ISO line, on a Metal4 strap down the right side
-set x_a [expr {$x_q + 1.895}]
+set x_a [expr {$x_q + 0.94}]
 set x_iso 4.40
 set y_iso [expr {$y_wd + 8.215}]
 column::via via1 $x_a $y_in metal2
@@ -120,13 +122,27 @@ column::via via3 $x_iso $y_in
 column::rect metal4 [expr {$x_iso - 0.10}] $y_in [expr {$x_iso + 0.10}] $y_iso
 column::via via3 $x_iso $y_iso
 
-# Y (DOUT) up to Metal3, across to x 1.2 and down to the bottom edge
-set y_out [expr {$y_q + 2.90}]
-column::via via1 $x_a $y_out metal2
-column::via via2 $x_a $y_out
-column::rect metal3 1.20 [expr {$y_out - 0.10}] $x_a [expr {$y_out + 0.10}]
-column::via via2 1.20 $y_out
-column::rect metal2 1.10 0 1.30 $y_out
+# Y (DOUT) up to Metal3, across to x 4.0 and down to the bottom edge
+set x_y [expr {$x_q + 1.935}]
+set y_out [expr {$y_q + 2.47}]
+column::via via1 $x_y $y_out metal2
+column::via via2 $x_y $y_out
+column::rect metal3 $x_y [expr {$y_out - 0.10}] 4.00 [expr {$y_out + 0.10}]
+column::via via2 4.00 $y_out
+column::rect metal2 3.90 0 4.10 $y_out
+
+# DIN: Metal2 from the bottom edge beside the VSS track, Metal4 over the amplifier, and down to
+# the write driver's DIN track in the gap above the amplifier
+set y_up 4.55
+set y_down [expr {$y_sa + $h_sa + 0.40}]
+column::rect metal2 0.70 0 0.90 $y_up
+column::via via2 0.80 $y_up
+column::rect metal3 0.80 [expr {$y_up - 0.19}] 1.80 [expr {$y_up + 0.19}]
+column::via via3 1.80 $y_up
+column::rect metal4 1.70 $y_up 1.90 $y_down
+column::via via3 1.80 $y_down
+column::via via2 1.80 $y_down
+column::rect metal2 1.70 $y_down 1.90 $y_wd
 
 # ports, in the schematic's order
 for {set row 0} {$row < $rows} {incr row} {
@@ -143,8 +159,8 @@ for {set row 0} {$row < $rows} {incr row} {
 column::pin PCB metal3 0 [expr {$y_pc + 1.22}] 0.2 [expr {$y_pc + 1.42}]
 column::pin WEN metal3 0 [expr {$y_wd + 8.665}] 0.2 [expr {$y_wd + 8.965}]
 column::pin SAE metal3 0 [expr {$y_sa + 33.75}] 0.2 [expr {$y_sa + 34.05}]
-column::pin DIN metal2 1.70 0 1.90 0.2
-column::pin DOUT metal2 1.10 0 1.30 0.2
+column::pin DIN metal2 0.70 0 0.90 0.2
+column::pin DOUT metal2 3.90 0 4.10 0.2
 column::pin DBL metal3 0 [expr {$y_sa + 24.07}] 0.2 [expr {$y_sa + 24.37}]
 column::pin BLR_BIAS metal3 0 [expr {$y_wd + 21.68}] 0.2 [expr {$y_wd + 21.98}]
 column::pin ISO metal3 0 [expr {$y_wd + 8.065}] 0.2 [expr {$y_wd + 8.365}]

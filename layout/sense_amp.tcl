@@ -1,6 +1,7 @@
 # sense_amp, one column (4.8 um) wide. Coordinates in nm. The gates run horizontally, so every
-# source and drain is a horizontal Metal1 strip, and Metal2 columns X1, X2, X3 (between the DIN and
-# VDDP tracks, above the short OUT track) and X4 (right of VDDP) carry the inner nets vertically.
+# source and drain is a horizontal Metal1 strip, and Metal2 columns X1, X2, X3 (between the VSS
+# shield and the VDDP track) and X4 (right of VDDP) carry the inner nets vertically. DIN passes
+# over the block on Metal4 at x 1.70-1.90, so Metal4 stays clear of x 1.49-2.11.
 
 proc sa_r {layer x1 y1 x2 y2} {
     box values [expr {$x1 / 5}] [expr {$y1 / 5}] [expr {$x2 / 5}] [expr {$y2 / 5}]
@@ -87,7 +88,7 @@ proc sa_draw {} {
     set VSSX 210
     set VDDPX 3600
     set BLLX 1000
-    set OUTX 3000
+    set OUTBX 3000
 
     # big devices: W 2.0 um from 1620 to 3620
     set BL 1620
@@ -99,13 +100,18 @@ proc sa_draw {} {
     set P3R 2770
     set N6L 2320
     set N6R 2920
+    # keepers and setters, centred on X2
+    set P8L 2220
+    set P8R 3020
+    set N12L 2020
+    set N12R 3220
 
     # output stage, NMOS (bottom)
 
-    # OUT leaves on its track at the bottom edge only
+    # OUTB leaves on its track at the bottom edge only
     set yoj 350
     sa_r m1 2850 [expr {$yoj - 105}] 4565 [expr {$yoj + 105}]
-    sa_v1 $OUTX $yoj
+    sa_v1 $OUTBX $yoj
     sa_v1e $X4 $yoj
 
     # substrate ties under the output stage
@@ -114,11 +120,11 @@ proc sa_draw {} {
     for {set i 0} {$i < 6} {incr i} { sa_cut psc 160 [expr {1770 + $i * 340}] 740 }
     sa_v1 $VSSX 740
 
-    # MKN (OUTB) and MLN (OUT)
+    # MLN (OUT) and MKN (OUTB)
     lassign [sa_fingers ndiff ndc $P3L $P3R 1100 130 730 365 2] tC gC topC
-    # MRESET (R) and MSET (S)
+    # MRESET (R) and MSET (S), one 1.2 um finger each, draining OUT below and OUTB above
     set y [expr {$topC + 210}]
-    lassign [sa_fingers ndiff ndc $N6L $N6R $y 130 730 365 2] tB gB topB
+    lassign [sa_fingers ndiff ndc $N12L $N12R $y 130 730 365 2] tB gB topB
     # MJN (Xn) and MIN (Xp), both fed by poly bars from the PMOS above
     set y [expr {$topB + 210}]
     lassign [sa_fingers ndiff ndc $P3L $P3R $y 130 380 190 2] tA gA topA
@@ -128,8 +134,8 @@ proc sa_draw {} {
         sa_r m1 0 [expr {$t - 105}] 2900 [expr {$t + 105}]
         sa_v1 $VSSX $t
     }
-    # OUT drains and MLN gate onto X4
-    foreach t [list [lindex $tC 0] [lindex $tB 0]] {
+    # OUTB drains and MKN gate onto X4
+    foreach t [list [lindex $tC 0] [lindex $tB 2]] {
         sa_r m1 2340 [expr {$t - 105}] 4565 [expr {$t + 105}]
         sa_v1e $X4 $t
     }
@@ -138,8 +144,8 @@ proc sa_draw {} {
     sa_pc 3140 $g
     sa_r m1 3010 [expr {$g - 105}] 4565 [expr {$g + 105}]
     sa_v1e $X4 $g
-    # OUTB drains and MKN gate onto X2
-    foreach t [list [lindex $tC 2] [lindex $tB 2]] {
+    # OUT drains and MLN gate onto X2
+    foreach t [list [lindex $tC 2] [lindex $tB 0]] {
         sa_r m1 2340 [expr {$t - 105}] 2900 [expr {$t + 105}]
         sa_v1 $X2 $t
     }
@@ -151,16 +157,14 @@ proc sa_draw {} {
     set ybotX2 [expr {$g - 145}]
     # MRESET gate (R) onto X3
     set g [lindex $gB 0]
-    sa_r poly 2920 [expr {$g - 65}] 3290 [expr {$g + 65}]
-    sa_pc 3140 $g
-    sa_r m1 2885 [expr {$g - 145}] 3270 [expr {$g + 145}]
+    sa_pc [expr {$N12R + 220}] $g
+    sa_r m1 2885 [expr {$g - 145}] [expr {$N12R + 370}] [expr {$g + 145}]
     sa_v1 $X3 $g
     set ybotX3 [expr {$g - 145}]
     # MSET gate (S) onto X1
     set g [lindex $gB 1]
-    sa_r poly 1950 [expr {$g - 65}] 2320 [expr {$g + 65}]
-    sa_pc 2100 $g
-    sa_r m1 1970 [expr {$g - 145}] 2355 [expr {$g + 145}]
+    sa_pc [expr {$N12L - 220}] $g
+    sa_r m1 [expr {$N12L - 370}] [expr {$g - 145}] 2355 [expr {$g + 145}]
     sa_v1 $X1 $g
     set ybotX1 [expr {$g - 145}]
     # R and S drains of the inverters
@@ -180,11 +184,11 @@ proc sa_draw {} {
 
     set nwb [expr {$topA + 320}]
     set y [expr {$nwb + 400}]
-    sa_dummy $P5L $P5R [expr {$y - 200}] 130
-    # MKP (OUTB) and MLP (OUT), spread for their gate contacts beside the strips
-    lassign [sa_fingers pdiff pdc $P3L $P3R $y 130 730 365 2] t5 g5 top5
+    sa_dummy $P8L $P8R [expr {$y - 200}] 130
+    # MLP (OUT) and MKP (OUTB), one 0.8 um finger each, spread for their gate contacts beside the strips
+    lassign [sa_fingers pdiff pdc $P8L $P8R $y 130 730 365 2] t5 g5 top5
     set y [expr {$top5 + 270}]
-    sa_dummy $P5L $P5R [expr {$y - 200}] 130
+    sa_dummy $P8L $P8R [expr {$y - 200}] 130
     # MJP (Xn) and MIP (Xp)
     lassign [sa_fingers pdiff pdc $P5L $P5R $y 130 380 190 2] t4 g4 top4
     set y [expr {$top4 + 270}]
@@ -214,24 +218,22 @@ proc sa_draw {} {
         sa_r m1 2390 [expr {$t - 105}] 3705 [expr {$t + 105}]
         sa_v1e $VDDPX $t
     }
-    # MKP, MLP: OUT drain and MLP gate onto X4, OUTB drain and MKP gate onto X2
+    # MLP, MKP: OUTB drain and MKP gate onto X4, OUT drain and MLP gate onto X2
     set t [lindex $t5 0]
     sa_r m1 2490 [expr {$t - 105}] 4565 [expr {$t + 105}]
     sa_v1e $X4 $t
     set g [lindex $g5 1]
-    sa_r poly 2950 [expr {$g - 65}] 3290 [expr {$g + 65}]
-    sa_pc 3140 $g
-    sa_r m1 3010 [expr {$g - 105}] 4565 [expr {$g + 105}]
+    sa_pc [expr {$P8R + 220}] $g
+    sa_r m1 [expr {$P8R + 70}] [expr {$g - 105}] 4565 [expr {$g + 105}]
     sa_v1e $X4 $g
-    set ytopOUT [expr {$g + 145}]
+    set ytopOUTB [expr {$g + 145}]
     set t [lindex $t5 2]
     sa_r m1 2400 [expr {$t - 105}] 2840 [expr {$t + 105}]
     sa_v1 $X2 $t
     set ytopX2 [expr {$t + 145}]
     set g [lindex $g5 0]
-    sa_r poly 2060 [expr {$g - 65}] 2470 [expr {$g + 65}]
-    sa_pc 2210 $g
-    sa_r m1 2080 [expr {$g - 105}] 2770 [expr {$g + 105}]
+    sa_pc [expr {$P8L - 220}] $g
+    sa_r m1 [expr {$P8L - 370}] [expr {$g - 105}] 2770 [expr {$g + 105}]
     sa_v1 $X2 $g
     # MJP, MIP: R onto X3, S onto X1, gates to the Xn and Xp combs
     set t [lindex $t4 0]
@@ -407,7 +409,7 @@ proc sa_draw {} {
     set H [expr {$ysae + 450}]
 
     # lanes
-    sa_lane $X4 [expr {$yoj - 145}] $ytopOUT
+    sa_lane $X4 [expr {$yoj - 145}] $ytopOUTB
     sa_lane $X2 $ybotX2 $ytopX2
     sa_lane $X3 $ybotX3 $ytopX3
     sa_lane $X1 $ybotX1 $ytopX1
@@ -441,16 +443,21 @@ proc sa_draw {} {
     sa_r m2 0 0 380 $H
     # BLL ends at the IN contact: below it a track would only load the bitline
     sa_r m2 900 [expr {$yin - 190}] 1100 $H
-    sa_r m2 1700 0 1900 $H
     sa_r m2 3500 0 3880 $H
     sa_r m2 2900 0 3100 750
+    # The VSS shield mirrors VDDP about the pair's axis (x 2.62), so that the Di lane has the same
+    # neighbours as the Dr lane. It stops short of the edges, beyond which the assembler steps DIN
+    # between Metal2 and Metal4, and narrows beside the IN track to keep its coupling off the bitline.
+    sa_r m2 1360 500 1740 [expr {$yin - 400}]
+    sa_r m2 1540 [expr {$yin - 400}] 1740 [expr {$yq + 255}]
+    sa_v1 1550 [expr {$yp + 150}]
 
     # ports
     foreach {name layer x1 y1 x2 y2} [list \
             IN m2 900 [expr {$yin - 190}] 1100 $H \
             REF m3 0 [expr {$yref - 150}] $W [expr {$yref + 150}] \
             SAE m3 0 [expr {$ysae - 150}] $W [expr {$ysae + 150}] \
-            OUT m2 2900 0 3100 750 \
+            OUTB m2 2900 0 3100 750 \
             VDDP m2 3500 0 3880 $H \
             VSS m2 0 0 380 $H] {
         box values [expr {$x1 / 5}] [expr {$y1 / 5}] [expr {$x2 / 5}] [expr {$y2 / 5}]

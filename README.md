@@ -91,12 +91,12 @@ each write driver, 440 in the 22 kit latches) and fewer Newton iterations per ac
 ## Commands
 
 The project needs the `signoff` command (the project's sign-off tool, installed on its machines),
-ngspice, xschem and the IHP SG13G2 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is
+ngspice, xschem, Magic, the klayout Python module and the IHP SG13G2 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is
 `SIGNOFF PASS` is signed off; today's runs end `SIGNOFF OPEN`, with the open items in
 signoff/pending.
 
-    make tt        # set up (netlist the leaf cells) and run the main job: the whole macro at typical
-    make test      # the tests (pytest: the margin extraction)
+    make tt        # set up (netlist the leaf cells, draw the slice) and run the main job: the whole macro at typical
+    make test      # the tests (pytest: the margin extraction, the layout rules, the crossings table)
 
 Others:
 
@@ -110,6 +110,10 @@ Others:
 | `make alias-run` | the decoder-alias patch through macro_fast (doc/runs/decoder_alias.txt) |
 | `make ioff` | the off-current table (doc/ioff.md) |
 | `make crossings-cell` | the cell at the skewed corners (doc/cell.md) |
+| `make crossings` | each block's shortest bench at the crossings (doc/crossings.md) |
+| `make layout` | draws the column slice (layout/column.tcl, Magic) into build/layout/column.gds |
+| `make kitrules` | LU.b and wide-line spacing measured on the slice (layout/kitrules.py; in CI) |
+| `make layout-png` | the slice's picture, doc/img/column_layout.png |
 | `make rowdec-check` | decoder, wordline drivers and taps (doc/rowdec.md) |
 
 CI is `.ci/run`.
@@ -119,13 +123,17 @@ CI is `.ci/run`.
     design/    leaf cells (xschem: cell8t precharge write_driver sense_amp blr_bias wl_driver) and
                the levels above in SPICE (column refcol rowdec sae_delay ctrl retseq header
                westandby_sram)
-    benches/   ngspice decks (the whole-macro ones written by gen_macro.py), cell_margins.py
+    layout/    the column slice in Magic Tcl (cell8t precharge write_driver sense_amp, assembled by
+               column.tcl), kitrules.py (LU.b and wide-line spacing), plot_layout.py
+    benches/   ngspice decks (the whole-macro ones written by gen_macro.py), cell_margins.py,
+               crossings_doc.py
     model/     product Python: margins.py (butterfly and write-trip extraction)
     tests/     pytest tests; cases/ (inputs the project writes), faults/ (deliberate test bugs)
     signoff/   westandby.toml and column.toml, with the locked westandby.limits.toml and
                column.limits.toml; pending
     doc/       design_review.rst (the review table), failures.md, cell.md, column.md, control.md,
-               rowdec.md, ioff.md, runs/ (recorded runs)
+               rowdec.md, ioff.md, crossings.md, img/ (the slice's picture), runs/ (recorded runs)
 
-Every figure in this repository comes from the schematic (xschem and SPICE netlists with junction
-areas and estimated wire loads); none is from an extracted layout yet.
+The column slice is drawn and every whole-macro bench simulates its capacitance extraction; the
+other blocks are simulated from their schematics with junction areas and estimated wire loads.
+Each figure says which.

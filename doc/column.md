@@ -67,9 +67,9 @@ reset PMOS directly, with no clock stages of its own. 22 devices (21 MOS and one
 | M5, M6 (latch PMOS) | 1.0/0.13 | |
 | MT (tail) | 2.0/0.13 | a weaker tail slowed the decision and barely lowered the offset |
 | reset PMOS (four) | 0.5/0.13 | |
-| S/R inverters | 0.5/0.13 and 0.3/0.13 | equal loads on both latch nodes, whatever OUT holds |
-| MSET, MRESET | 0.6/0.13 | NMOS setters that pull OUT or OUTB past the keeper |
-| keeper latch | 0.3/0.13 | holds OUT until the next SAE |
+| S/R inverters | 0.5/0.13 and 0.3/0.13 | equal loads on both latch nodes, whatever the output latch holds |
+| MSET, MRESET | 1.2/0.13 | NMOS setters that pull OUTB or OUT down past the keeper |
+| keeper latch | PMOS 0.8/0.13, NMOS 0.3/0.13 | holds OUTB until the next SAE; its PMOS set the rising edges, which the drawn slice's wiring made the slowest step of a read (0.3 um PMOS: 0.28 ns at ss) |
 | CBALANCE (MIM) | 2.7 x 2.7 | about 11 fF from REF to VSS |
 
 Kickback (R1). As SAE fires, each amplifier kicks its own two inputs by the same gate charge. BLL
@@ -81,9 +81,11 @@ against 242 mV on IN at tt 1.2 V, and IN 100 mV below REF read 1.
 Retention. BLL and DBL see only the pair gates and CBALANCE, so the amplifier opens no path from
 those live nets while VDDP floats.
 
-**Q stage.** In column.spice: kit sg13g2_nor2b_1 on VDDP, A = ISO, B_N = OUT, so
-DOUT = OUT and not ISO. In RET, ISO (from VDD) holds DOUT at 0 through the cell's NMOS, and its
-series PMOS is off. The SR latch holds the value between reads.
+**Q stage.** In column.spice: kit sg13g2_nor2_2 on VDDP, A = ISO, B = OUTB (the amplifier's
+output port), so DOUT = not OUTB and not ISO. Reading 1, OUTB falls through MSET and DOUT rises one
+gate later; reading 0, OUT falls through MRESET and OUTB rises through the 0.8 um keeper PMOS. In
+RET, ISO (from VDD) holds DOUT at 0 through the cell's NMOS, and its series PMOS is off. The
+output latch holds the value between reads.
 
 **refcol.**
 - DBL has the same precharge cell as BLL.
@@ -92,7 +94,8 @@ series PMOS is off. The SR latch holds the value between reads.
   The column_read table below was run with sixteen full cell8t (WL1, WL2 and BLR at VSS). A rerun
   with the two-device form at tt and ff (0.95 and 1.32 V) moved every figure by less than 0.8 mV:
   dvref_mv 81.8 / 119.8 / 79.0 / 115.2, and read_ok 1 throughout.
-- A kit cparasitic of 21 fF models its wire.
+- A kit cparasitic of 8 fF models its wire along the dummy column; the DBL line across the
+  sixteen amplifiers is in each drawn column's extraction.
 - CREF, a kit MIM of 4.2 x 4.2 um (about 26 fF), joins DBL to DWLB = not DWL, a kit inverter on
   VDD. While DWL is low both plates sit at VDD: the capacitor is discharged.
 - At DWL rising, DBL drops VDD x CREF / (CREF + CDBL) and then floats there. It never collapses,
@@ -121,7 +124,7 @@ build/layout/column.gds). It is 4.8 um wide and 105.09 um tall (504.4 um2).
 
 | block (bottom to top) | height (um) | notes |
 |---|---|---|
-| Q stage | 4.4 | kit sg13g2_nor2b_1 from the kit's GDS, rails carried to the tracks |
+| Q stage | 4.4 | kit sg13g2_nor2_2 from the kit's GDS, rails carried to the tracks; DIN passes it on Metal2 and the amplifier on Metal4 |
 | sense_amp | 34.35 | input pair as ABBA over BAAB, 2.0/0.30 fingers, poly dummies at both ends of each row; latch NMOS as M3 M4 M4 M3 with dummies; CBALANCE over the pair |
 | write_driver | 22.2 | VDDP well at the bottom, VDD well at the top, 1.8 um apart; bitline drivers at the top edge |
 | precharge | 1.6 | one PMOS |

@@ -232,4 +232,10 @@ The first design above was replaced: its isolated pair gates floated through the
   - As above with the FAST tap's replica stack 1.5 times wider: DWL to SAE 0.625 ns, 3.539 ns.
   - The Q stage as a NOR2 on OUTB, which falls first when reading 1: 3.581 ns (reading 0 then
     waits for OUTB to rise).
-  - Not mended: t_access_fast stands in signoff/pending. Next: the CLK-to-WL path, 1.99 ns.
+  - Fix (plan change v5, review V9-V13): the Q stage is a kit NOR2_2 on OUTB, the keeper PMOS
+    0.8 um, the setters 1.2 um, the FAST tap's replica at three times the cell's widths. On the
+    redrawn and extracted slice: 3.457 ns at 0 C and 3.387 ns at 85 C (dev run of
+    macro_access_fast at ss 1.08 V; the emulation on the old extraction had read 3.387 ns at 0 C).
+  - The amplifier's drain lanes also differed by 1.6 fF (Di 8.5 fF, 3.7 fF of it to the DIN track
+    beside its lane, against Dr 6.9 fF). Fix: DIN over the amplifier on Metal4 and a VSS shield
+    mirroring the VDDP track: Di 6.881 fF, Dr 6.935 fF.

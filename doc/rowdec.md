@@ -27,10 +27,9 @@ about 1 V above its source), nsel in the middle (settles first), ACTB or WRB at 
 last, so the inner nodes are already charged when it falls).
 
 Load of each WL: 16 cells (WL1: AR 0.20 + SB 0.30 um of gate per cell; WL2: AW 0.20 + SW 0.30 um)
-and a 10 fF cparasitic for the wire, placed in rowdec. The wire estimate: 16 cells at about 3 um
-pitch, 48 um, at 0.2 fF/um (the kit's Magic extraction table gives about 0.16 fF/um for a 0.2 um
-metal2 line between neighbours at minimum spacing; rounded up for poly stubs and vias). It is a
-capacitance only; the WL's resistance is not modelled.
+and the wire. The wire is in the drawn columns' extraction, 2.2 fF a column (35 fF across sixteen
+4.8 um columns); before the slice was drawn rowdec held a 10 fF estimate on each WL instead. It is
+a capacitance only; the WL's resistance is not modelled.
 
 ## rowdec
 
@@ -42,11 +41,12 @@ capacitance only; the WL's resistance is not modelled.
 - WRB = NAND2(ACT, WR) through nand2_2, inv_4, inv_16: the same taper, so WL2 rises with WL1.
   WRB is gated by ACT rather than being NOT WR, so WL2 stays inside the ACT pulse whatever WR does
   between accesses: the control may hold WR for the whole cycle.
-- 16 wl_driver rows, a 10 fF cparasitic on each WL1 and WL2.
+- 16 wl_driver rows; their WL wires come with the extracted columns.
 - Dummy row: a wl_driver with SELA = SELB = VDDP (always selected) and WRB = VDDP (its WL2 stays
   at 0 and makes no edges), so DWL = NOR3(0, ACTB, ISO) is a copy of a WL1 on the same ACTB line.
   Its load: 16 AR and 16 SB gates as two 16-finger NMOS (3.2/0.13 and 4.8/0.13, source, drain and
-  bulk on VSS) and the same 10 fF wire. The refcol switch and the sae_delay input add to it.
+  bulk on VSS) and a 36 fF wire, equal to the extracted WL1 wiring of sixteen columns. The refcol
+  switch and the sae_delay input add to it.
 - ACT must be raised only after the decode has settled (the decode figure below); the decoder is
   not glitch-free while ACT = 0, and need not be.
 
@@ -161,7 +161,8 @@ fully off. What the blocks take from the VDD domain is the ISO line's 3.4 nA at 
   follow cell8t's AR, SB and NL widths (0.20, 0.30 and 0.50 um): they change with the cell.
 - Mismatch of the tap delays on this bench; crossings sf and fs at 85 C; fast and cold.
 - In rowdec_check the SAE load is an estimate, not the 16 sense amps, and DWL lacks the refcol switch.
-- The WL wire is a capacitance without resistance; once the column slice is drawn and extracted
-  its WL pieces carry their own capacitance and the 10 fF estimates must shrink to the rest.
+- The WL wire is a capacitance without resistance. The figures above were made with the 10 fF
+  estimates; rowdec_check still loads its rows with the schematic's cells and no WL wire, so its
+  WL rise times are now short of the macro's.
 - sae_delay's nodes in retention: SAE reaches the sense amps, whose gates on live nets (the input
   isolation PMOS on BLL and DBL) need their own clamp in the column.

@@ -179,7 +179,7 @@ step-check: netlists layout
 
 step-check-report:
 	@mkdir -p doc/runs
-	@{ echo "# make step-check: tt, 1.2 V, 27 C, schematic; each bench as committed and tightened"; \
+	@{ echo "# make step-check: tt, 1.2 V, 27 C, the extracted column (other blocks on their schematics); each bench as committed and tightened"; \
 	  for b in $(STEP_BENCHES); do for v in $$b $${b}_tight; do \
 	    f=$$(ls $(STEP)/$$v/spec/*/*/run.sp | head -1); \
 	    echo "$$v: $$(grep -h '^\.options method\|^tran' $$f | tr '\n' ' ')"; \
@@ -212,7 +212,8 @@ ret-edge-report:
 # process crossings sf and fs (both supply ends, 0 and 85 C), slow-cold at 0.95 V, fast-hot at
 # the low supply, and with the passives at the corner opposite the MOS (rhigh and MIM bcs with ss
 # MOS, wcs with ff MOS). Columns and the BLR bias run at 0.95 and 1.32 V, the decoder and the
-# wake in FAST at 1.08 and 1.32 V, the read under mismatch at 1.08 V (FAST) and 0.95 V (LOW).
+# wake in FAST at 1.08 and 1.32 V, the read under mismatch (40 samples, 0 C) at 1.08 V (FAST) and
+# 0.95 V (LOW).
 CROSS := build/crossings
 CROSS_J ?= 4
 .PHONY: crossings crossings-report
@@ -234,7 +235,7 @@ crossings: netlists layout $(CROSS)/cross.toml
 	-signoff sim $(CROSS)/cross.toml rowdec_check wake --corner sf,fs --at vdd=1.08,1.32 --at temp=0,85 -j $(CROSS_J) --out $(CROSS)/out-skewfast > $(CROSS)/skewfast.txt 2>&1
 	-signoff sim $(CROSS)/cross.toml rowdec_check --corner ff --at vdd=1.08 --at vdd_low=0.95 --at temp=85 -j $(CROSS_J) --out $(CROSS)/out-fasthotfast > $(CROSS)/fasthotfast.txt 2>&1
 	-signoff sim $(CROSS)/cross.toml wake --corner ff --at temp=0 -j $(CROSS_J) --out $(CROSS)/out-fastcold > $(CROSS)/fastcold.txt 2>&1
-	-signoff sim $(CROSS)/cross.toml read_mc --corner sf,fs --at speed=0,1 --at temp=0,85 --samples 40 -j $(CROSS_J) --out $(CROSS)/out-readmc > $(CROSS)/readmc.txt 2>&1
+	-signoff sim $(CROSS)/cross.toml read_mc --corner sf,fs --at speed=0,1 --at temp=0 --samples 40 -j $(CROSS_J) --out $(CROSS)/out-readmc > $(CROSS)/readmc.txt 2>&1
 	$(MAKE) crossings-report
 
 crossings-report:

@@ -12,11 +12,16 @@ westandby-sram blr_bias: the BLR retention bias loaded by sixteen columns, from 
 * block's supply current (divider, follower and sink), settled; i_load_na = the current BLR_BIAS
 * delivers into the sixteen columns (negative: the columns' leakage pushes current in, which the
 * sink must take); dout_ret_mv = the highest DOUT of column 0 in RET (its Q stage holds it at 0).
-.options trtol=1
+* trapezoidal: gear stops where the 256 cells settle together in the VDD ramp, as in the macro benches
+.options method=trap klu trtol=1
 .include design/refcol.spice
 .param tramp=1u tend=30u
 
 VDD vdd 0 PWL(0 0 {tramp} {vdd})
+* bench-only step marks, connected to nothing: a corner every 0.25 ns through the ramp and 0.1 us
+* past it, where the 256 cells settle together (the macro benches' largest step there is 0.5 ns)
+VBRK brk 0 PULSE(0 1 0 0.25n 0.25n 0 0.5n 2200)
+RBRK brk 0 1meg
 * blr_bias from its own copy of the ramp, to meter the block alone
 VDDB vddb 0 PWL(0 0 {tramp} {vdd})
 VDDP vddp 0 PWL(0 0 {tramp} 0.3)

@@ -279,7 +279,7 @@ def deck_ret(data=False):
               f"VBRK BRK 0 PWL({marks(busy, TMAX)})", "RBRK BRK 0 1meg"]
     lines += ["", ".control", "set num_threads=1",
               f"save v(vddc) v(clk) {SAVE_Q} i(vvddc) i(vvddr) i(vvddb) i(vvdds) i(vvddh) "
-              "v(xdut.vddp) v(xdut.blr_bias) v(xdut.iso) " + " ".join(f"v(xdut.xcol{i}.xwd.dnl) v(xdut.xcol{i}.xwd.dnr)" for i in (0, 15)),
+              "v(xdut.vddp) v(xdut.blr_bias) v(xdut.iso) " + " ".join(f"v(xdut.xcol{i}.xwd_dnl) v(xdut.xcol{i}.xwd_dnr)" for i in (0, 15)),
               f"tran 200n {fmt(tstop)}",
               f"meas tran vddv find v(vddc) at={fmt(tstop - 1e-9)}"]
     for n, (name, first, on, off) in enumerate(passes):
@@ -295,7 +295,7 @@ def deck_ret(data=False):
               "let leak_seq_ua = -i_vdds*1e6", "let leak_hdr_ua = -i_vddh*1e6",
               "print leak_col_ua leak_ref_ua leak_bias_ua leak_seq_ua leak_hdr_ua"]
     # the isolation (design review R3): VDDP and the write drivers' pull-down gates in RET
-    lines += [f"meas tran vg_{n}_{i} find v(xdut.xcol{i}.xwd.{n}) at={fmt(avg_to)}" for i in (0, 15) for n in ("dnl", "dnr")]
+    lines += [f"meas tran vg_{n}_{i} find v(xdut.xcol{i}.xwd_{n}) at={fmt(avg_to)}" for i in (0, 15) for n in ("dnl", "dnr")]
     lines += ["let pulldown_gate_max_mv = max(max(vg_dnl_0, vg_dnr_0), max(vg_dnl_15, vg_dnr_15)) * 1e3",
               "print pulldown_gate_max_mv"]
     # settling by dV/dt over the window (second review, C4): C dV/dt on VDDP (decap and periphery,

@@ -10,8 +10,8 @@ XMPF1 df IN VDDP VDDP sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1 as=0.34p ad=0.34p pd=
 XMPF2 df SPEED VDDP VDDP sg13_lv_pmos w=1.0u l=0.13u ng=1 m=1 as=0.34p ad=0.34p pd=2.68u ps=2.68u
 XMNF1 df IN sf1 VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1 as=0.34p ad=0.34p pd=2.68u ps=2.68u
 XMNF2 sf1 SPEED sf2 VSS sg13_lv_nmos w=1.0u l=0.13u ng=1 m=1 as=0.34p ad=0.34p pd=2.68u ps=2.68u
-* replica of AR and NL at three times their width: a third of the mismatch, and the tap 30 ps
-* shorter on the extracted slice, where BLL still swings 0.4 V by SAE at ss
+* replica of AR and NL at three times their width: threshold mismatch down by the square root of
+* three, and the tap 30 ps shorter on the extracted slice, where BLL still swings 0.4 V by SAE at ss
 XMNFA sf2 VDDP sf3 VSS sg13_lv_nmos w=0.60u l=0.13u ng=1 m=1 as=0.204p ad=0.204p pd=1.88u ps=1.88u
 XMNFL sf3 VDDP VSS VSS sg13_lv_nmos w=1.50u l=0.13u ng=1 m=1 as=0.51p ad=0.51p pd=3.68u ps=3.68u
 

@@ -3,9 +3,10 @@
 A 16-word x 16-bit retention SRAM macro on IHP SG13G2 (sg13_lv MOS) for an always-on sensor hub:
 dual-wordline 8T cells, a FAST mode (1.2 V, 100 MHz) and a LOW mode (1.0 V, 25 MHz) chosen by the
 SPEED pin, and a RET pin that gates the periphery off and holds the data at a leakage limit of
-1.5 uA (1.32 V, fast corner, 85 C). Every block is in transistors on the schematic and the whole
-macro writes and reads its pattern in FAST at every corner; the drawn slice, the model, the self-test
-controller and the datasheet are still to come (signoff/pending).
+1.5 uA (1.32 V, fast corner, 85 C). Every block is in transistors, the critical column slice is
+drawn in Magic and its extraction runs in every whole-macro bench, and the macro writes and reads
+its pattern in FAST at every corner; the model, the self-test controller and the datasheet are
+still to come, and the LOW march is kept out of CI for time (signoff/pending).
 
     CLK EN WE A D SPEED RET
       |  |  |  | |   |    |
@@ -17,7 +18,7 @@ controller and the datasheet are still to come (signoff/pending).
     +--+--------------+-------+                  |
        | A_L          | DWL          SAE         v
     +--v---------+  +-v----------+ ------> +-----------------------------+
-    | rowdec:    |  | sae_delay: |         | column x16:                 |--> Q[15:0]
+    | rowdec:    |  | sae_delay: |         | column x16 (drawn slice):   |--> Q[15:0]
     | predecode, |  | replica    |  DBL    | precharge, 16 x cell8t,     |
     | wl_driver  |==| taps FAST/ |  +----->| write driver + BLR keeper,  |
     | x16 (VDDP) |  | LOW        |  |      | StrongARM on BLL and DBL    |
@@ -30,63 +31,69 @@ controller and the datasheet are still to come (signoff/pending).
 
 ## Results
 
-Every figure is from the schematic (xschem and SPICE netlists, estimated wire loads); none is
-from an extracted layout yet. Unmet and unbuilt items are in signoff/pending, and every review
-finding with its test and result in doc/design_review.rst.
+The column slice is drawn (layout/, `make layout`): 4.8 x 105.4 um, 505.9 um2, zero DRC errors in
+the kit's deck, an LVS match, and its capacitance extraction in every whole-macro bench. The other
+blocks are simulated from their schematics with junction areas and estimated wire loads; signoff
+prints such mixed runs as "on the schematic". Unmet and unbuilt items are in signoff/pending, and
+every review finding with its test and result in doc/design_review.rst.
 
-Figures from `.ci/run` on a clean clone of commit 665a22d (the design and benches of this commit;
-the commit after it only moved macro_ret_data out of CI, split the offset row by corner, and
-changed comments and documents), schematic. "dev" marks a `signoff sim` run of the same bench on
-a development configuration; `make` marks a recorded make target.
+Figures from `.ci/run` on a clean clone of commit b3a38ef (HOME unset), the extracted column in
+every bench, unless the run column names another; "dev" marks a `signoff sim` run of the same bench.
 
 | row | limit | figure | run |
 |---|---|---|---|
 | func_tt: march, FAST, tt, 1.08 / 1.32 V | 512 of 512 bits | 512 and 512 | CI, macro_fast |
 | func_fast: march, FAST, every corner | 512 bits | 512 at tt, ss and ff, each at 1.08 and 1.32 V; Q held through the writes (q_hold) 256 of 256 in all six | CI, macro_fast |
-| func_low: march, LOW, 0.95-1.05 V | 512 bits | 512 at tt 0.95 V; the other five runs not made (kept out of CI for time) | dev, macro_low |
+| func_low: march, LOW, 0.95-1.05 V | 512 bits | not run on the extracted slice (kept out of CI for time); 512 at tt 0.95 V on the schematic (dev, an earlier design) | - |
 | func_low_0v9 (stretch), tt 0.9 V | 512 bits | not run | - |
-| ret_hold: zeros through retention | 256 bits | 256 at tt, ss and ff | CI, macro_ret |
-| checkerboard and inverse through retention (macro_ret_data, out of CI) | 256 bits | at tt the run had not finished when this was written; the ss and ff runs were stopped to free the machine | CI check run of 665a22d |
-| t_access_fast, ss 1.08 V, 0 / 85 C | 3.5 ns | 3.315 / 3.229 ns | CI, macro_access_fast |
-| t_access_low, ss 0.95 V, 0 / 85 C | 12 ns | 8.844 / 8.022 ns | CI, macro_access_low |
-| rsnm: read SNM, worst of 40, tt 0.95 V | 70 mV | 186.0 mV (the cell is unchanged) | CI, cell_margins |
-| write_margin: worst of 40, tt 0.95 V | 140 mV | 266.1 mV (writing 1 binds) | CI, cell_margins |
-| read_disturb: rise of the 0 node | 200 mV | 141.0 mV at ff 1.32 V (68.0-114.9 mV elsewhere) | CI, column_read |
-| leak_ret: ff 1.32 V 85 C | 1.5 uA | 0.941 uA: columns 0.582, BLR bias 0.152, reference column 0.130, sequencer 0.052, header 0.025; VDDP settles at 57 mV | CI, macro_ret |
-| leak_ret_typ (stretch): tt 1.2 V 27 C | 0.2 uA | 0.100 uA (BLR bias 0.086, columns 0.010) | CI, macro_ret |
-| p_active: FAST 1.2 V 27 C | 500 uW | 373.1 uW (64 of 64 bits read right in the same run) | CI, macro_power |
-| blr_divider | 200 nA | 122.6 nA at ff, 67.3 at tt, 41.6 at ss | CI, blr_bias |
-| wake_ok, t_wake, wake_inrush (own) | 1; 150 ns; 5 mA | all right; 45.8 / 65.1 / 40.4 ns; 1.42 / 0.92 / 1.64 mA at tt / ss 0 C / ff | CI, wake |
-| sa_offset_sigma (own), 40 samples | 12 mV | 7.78 mV at tt 1.2 V (CI); 6.38 at ss 1.08 V, 11.23 at ff 1.32 V (dev; rows at ss and ff in CI from this commit) | CI and dev, sa_offset |
-| read_mc_fast / read_mc_low (own), 40 samples, ss | read right | FAST 1.08 V: 40 of 40 (worst margins at SAE 89.5 mV reading 1, 408.5 mV reading 0); LOW 0.95 V: 40 of 40 (78.2 / 998.4 mV) | CI, read_mc |
+| ret_hold: zeros through retention | 256 bits | 256 at tt and ss (the ff run was stopped); in CI of b3a38ef the three runs ended in a probe-name error after simulating, mended since | CI of 62cc712 (stopped at 19:46, the extracted column with the earlier amplifier) |
+| t_access_fast, ss 1.08 V, 0 / 85 C | 3.5 ns | 3.457 / 3.387 ns | CI, macro_access_fast |
+| t_access_low, ss 0.95 V, 0 / 85 C | 12 ns | 9.119 / 8.291 ns | CI, macro_access_low |
+| rsnm: read SNM, worst of 40, tt 0.95 V | 70 mV | 186.0 mV (cell schematic) | CI, cell_margins |
+| write_margin: worst of 40, tt 0.95 V | 140 mV | 266.1 mV (cell schematic) | CI, cell_margins |
+| read_disturb: rise of the 0 node | 200 mV | 137.9 mV at ff 1.32 V (69.0-111.9 mV elsewhere); the column's own configuration gives the same | CI, column_read, both configurations |
+| leak_ret: ff 1.32 V 85 C | 1.5 uA | not measured on the extracted slice yet; 0.941 uA on the schematic (columns 0.582, BLR bias 0.152, reference column 0.130, sequencer 0.052, header 0.025) | CI of 665a22d (schematic) |
+| leak_ret_typ (stretch): tt 1.2 V 27 C | 0.2 uA | 0.0996 uA; ss 0.0533 uA | CI of 62cc712 (stopped) |
+| p_active: FAST 1.2 V 27 C | 500 uW | 446.1 uW (64 of 64 bits read right in the same run); 373.1 uW on the schematic | CI, macro_power |
+| blr_divider | 200 nA | 122.6 nA at ff, 67.3 at tt, 41.6 at ss | dev, blr_bias (the fixed deck of the last commit) |
+| wake_ok, t_wake, wake_inrush (own) | 1; 150 ns; 5 mA | all right; 45.9 / 65.1 / 40.4 ns; 1.40 / 0.91 / 1.63 mA at tt / ss 0 C / ff | CI, wake |
+| sa_offset_sigma (own), 40 samples | 12 mV | 7.78 mV at tt 1.2 V, 6.36 mV at ss 1.08 V, 11.22 mV at ff 1.32 V (amplifier schematic) | CI, sa_offset |
+| read_mc_fast / read_mc_low (own), 40 samples, ss | read right | FAST 1.08 V: 40 of 40 (worst margins at SAE 88.7 mV reading 1, 251.4 mV reading 0; BLL swing reading 0 at least 319.6 mV against dV_ref 69.1-70.1 mV); LOW 0.95 V: 40 of 40 (78.0 / 976.8 mV; swing 937.6 mV against 60.4-61.0 mV) | CI, read_mc |
+| column slice: DRC, LVS, LU.b, wide-line spacing | 0 errors; match; 20 um | 0; 237 devices and 119 nets match; every N+ area within 6.24 um of a tie; no wide-line space violation | CI, column configuration and `make kitrules` |
+| planted faults (layout: a pair drain on the wrong lane; circuit: the cell's NL and AR swapped in its schematic) | caught | both caught by LVS | CI, column configuration |
 | model_swing, bist_* | - | not built | - |
+
+Read access at ss 1.08 V 0 C, split along the read of Q0 (dev probe of macro_access_fast on the
+extracted column; reading 0, the slower): CLK to the latch pulse P 0.32 ns, P to BUSY 0.66, BUSY to
+ACT (dummy decode) 0.59, ACT to WL1 0.42, DWL to SAE (FAST tap) 0.62, SAE to OUTB (decision,
+set/reset stage and the keeper PMOS) 0.71, OUTB to Q 0.09 ns; reading 1 the amplifier's share is
+0.51 ns and OUTB to Q 0.11 ns. The plan's 2.2 ns aim is not reached: the control path alone takes
+2.0 ns before the wordline rises.
+
+Step control: every whole-macro deck integrates with the trapezoidal method at trtol=1, a largest
+step of 0.5 ns and KLU (benches/gen_macro.py). `make step-check` (doc/runs/step_check.txt) reran
+macro_access_fast at tt with trtol and the largest step halved on the extracted column: t_access
+2.0031 against 1.9978 ns (0.27%), bits unchanged.
 
 ## CI time
 
-Every whole-macro deck integrates with the trapezoidal method at trtol=1, a largest step of
-0.5 ns and KLU (benches/gen_macro.py says why). Wall times of single-threaded runs, with the
-number of other ngspice runs beside each on the 8-core machine:
+| bench (runs in CI) | simulated | wall time in CI | run |
+|---|---|---|---|
+| macro_fast (6) | 0.3 us start, 64 accesses | about 37-40 min each | CI of b3a38ef |
+| macro_ret (3) | 0.3 us start, 32 accesses, 0.4 ms in RET | up to 56 min (ff) | CI of b3a38ef |
+| macro_access_fast (2), macro_access_low (2), macro_power (1), wake (3) | 0.3-0.7 us | 5-10 min each | CI of b3a38ef |
+| macro_access_fast alone at tt, one thread | 0.3 us start, 8 accesses | 6.6 min | make step-check |
+| macro_low (not in CI) | 0.3 us start, 64 accesses at 25 MHz | 88 min at tt 0.95 V beside 11 other runs (schematic, earlier design) | dev |
+| macro_ret_data (not in CI) | 64 accesses, two RET holds | not completed | - |
 
-| bench (runs in CI) | simulated | wall time | beside it | run |
-|---|---|---|---|---|
-| macro_fast (6) | 0.3 us start, 64 accesses | 74-80 min each | 11-12 | CI check run |
-| macro_ret (3) | 0.3 us start, 32 accesses, 0.4 ms in RET | 63-64 min (tt, ss) | 11-12 | CI check run |
-| macro_access_fast (2) | 0.3 us start, 8 accesses | 10 min at ss 0 C; 6.7 min at tt | 11; 4-6 | CI check run; make step-check |
-| macro_access_low (2), macro_power (1), wake (3) | 0.3-0.7 us | 10, 9 and 3-4 min | 8-11 | CI check run |
-| macro_low (not in CI) | 0.3 us start, 64 accesses at 25 MHz | 88 min at tt 0.95 V | 11-12 | dev |
-| macro_ret_data (not in CI) | 64 accesses, two RET holds | over 34 min at tt (not finished when this was written) | 2-5 | CI check run |
-
-CI's wall time, measured on `.ci/run` over a clean clone of commit 665a22d with HOME unset: the
-column's configuration took 10 min, then the macro's benches ran from 14:12 to 15:57 (105 min),
-with three to five of the dev and make runs above beside them for their first 85 minutes. That
-run's macro_ret_data and fault stages ended after the figures here were written, so its total
-is not given. That commit still ran
-macro_ret_data and the column's configuration before the macro's; this commit runs the two
-configurations at once and leaves macro_ret_data to `make ret-data`. The plan's budget is 60 min
-and 300 CPU-minutes; a FAST march alone was to take at most 15 min against the 35-50 CPU-minutes
-it takes here, so the LOW march and the retention data passes stay out of CI (signoff/pending).
-Device evaluation is about 90% of every run; the levers left are fewer periphery devices (36 in
-each write driver, 440 in the 22 kit latches) and fewer Newton iterations per access.
+CI's wall time on a clean clone of b3a38ef with HOME unset: 3406 s (57 min), 341 CPU-minutes,
+with two to four development runs beside it on the 8-core machine. That is inside the 60 min
+budget only because the LOW march (seven runs) and the retention data passes (three) stay out of
+CI (signoff/pending: func_low, ret_data, ci_time); with them CI would take about twice as long.
+Device evaluation is about 90% of every run. The step control was tried looser three ways and
+recorded (doc/failures.md): a larger trtol and a tenfold chgtol both broke the runs or their
+reads. The levers left are fewer periphery devices (36 in each write driver, 440 in the 22 kit
+latches) and fewer events per access.
 
 ## Commands
 

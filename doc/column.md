@@ -172,38 +172,41 @@ offset benches (sa_offset, read_mc) still simulate the schematic amplifier.
 
 ### column_read
 
-Bench: benches/column_read.sp, on the schematic, FAST timing:
+Bench: benches/column_read.sp, FAST timing:
 - tsae = 0.6 ns after WL1_0 and DWL.
 - WL1_0 low 0.3 ns after SAE.
 - SAE and PCB low 1.2 ns after SAE.
 
 The column writes 1 to cell 0 through the write driver, reads it, writes 0 and reads it. The other
-fifteen cells are preset to 0 with .ic, the worst leakage onto BLL while reading 1. The sense
-amplifier's latch starts at 0, so the read of 1 must flip it. Fifteen more sense amplifiers have
-their REF on DBL and their IN on BLL-like nodes, which read 0 and 1 in turn through one cell each
-on WL1_0.
+fifteen cells are preset to 0 with .ic, the worst leakage onto BLL while reading 1. The output
+latch starts with OUTB high, so the read of 1 must flip it. Fifteen more sense amplifiers
+(schematic) have their REF on DBL and their IN on BLL-like nodes, which read 0 and 1 in turn
+through one cell each on WL1_0, and DBL carries the line across the fifteen other columns (65 fF)
+besides refcol.
 
-The table comes from `signoff sim` runs of the bench on a development configuration with the
-project's leaves (schematic), made with the sense amplifier and CREF as committed; ss runs at 0 C
-unless named, ff at 85 C. CI's run repeats the bench at every corner of both configurations.
+The table comes from CI's run of the column's own configuration (`signoff run
+signoff/column.toml` in `.ci/run` on a clean clone of b3a38ef): the extracted column, the rest of
+the bench on schematics. ss runs at 0 C, ff at 85 C.
 
-| corner, vdd | sense_ps | margin1_mv | margin0_mv | dvref_mv (at SAE) | bll_dip_mv | disturb_mv | read_ok |
-|---|---|---|---|---|---|---|---|
-| ss 1.08 V | 518 | 107.5 | 639.5 | 84.4 | 455 | 73.8 | 1 |
-| ss 1.08 V, 85 C | 503 | 106.3 | 627.6 | 86.1 | 457 | 79.8 | 1 |
-| ss 0.95 V | 820 | 89.5 | 374.6 | 68.5 | 302 | 68.1 | 1 |
-| ss 1.32 V | 298 | 136.9 | 1099 | 113.1 | 605 | 95.9 | 1 |
-| tt 0.95 V | 561 | 92.2 | 542.7 | 71.6 | 397 | 73.0 | 1 |
-| tt 1.32 V | 246 | 135.8 | 1158 | 117.9 | 643 | 114.9 | 1 |
-| ff 0.95 V | 396 | 92.2 | 683.3 | 77.0 | 441 | 90.9 | 1 |
-| ff 1.32 V | 207 | 135.6 | 1159 | 132.2 | 662 | 141.0 | 1 |
+| corner, vdd | sense_ps | margin1_mv | margin0_mv | dvref_mv (at SAE) | bll_dip_mv | dbl_dip_mv | disturb_mv | read_ok |
+|---|---|---|---|---|---|---|---|---|
+| ss 0.95 V | 991 | 106.8 | 278.4 | 70.7 | 208 | 244 | 66.4 | 1 |
+| ss 1.32 V | 372 | 138.2 | 873.7 | 113.7 | 454 | 502 | 93.5 | 1 |
+| tt 0.95 V | 708 | 95.6 | 381.2 | 73.3 | 275 | 343 | 70.3 | 1 |
+| tt 1.32 V | 314 | 138.0 | 992.9 | 117.5 | 479 | 549 | 111.9 | 1 |
+| ff 0.95 V | 517 | 94.4 | 493.0 | 77.6 | 310 | 393 | 88.5 | 1 |
+| ff 1.32 V | 271 | 141.7 | 1017.3 | 129.8 | 502 | 596 | 138.0 | 1 |
 
 Notes on the table:
-- **read_disturb:** the worst is 141.0 mV at ff 1.32 V, against a limit of 200 mV.
-- **Dips:** the kick at SAE now lands on BLL and DBL themselves (bll_dip_mv), alike on both.
-- **dV_ref range:** 68.5 mV (ss 0.95 V) to 132.2 mV (ff 1.32 V), outside the planned 80-120 mV at
-  both ends. The read margins still hold 5 sigma of offset (below), but the spread is open
-  (signoff/pending).
+- **read_disturb:** the worst is 138.0 mV at ff 1.32 V, against a limit of 200 mV.
+- **sense_ps** runs from SAE to OUTB. At ss 0.95 V it is 991 ps of the 1.2 ns that this bench
+  gives SAE; the macro's LOW cycle holds SAE far longer.
+- **Dips:** on the extracted column DBL dips 37-95 mV more than BLL as SAE fires. CBALANCE was
+  sized against the schematic's BLL, and the drawn BLL carries 14 fF more wire, so each
+  amplifier's kick lands on more capacitance on BLL than on its share of DBL. The kick lowers DBL,
+  which favours reading 1; margin0 stays at 278 mV or more (signoff/pending: kick_balance).
+- **dV_ref range:** 70.7 mV (ss 0.95 V) to 129.8 mV (ff 1.32 V), outside the planned 80-120 mV at
+  both ends (signoff/pending: dvref_range).
 - **margin1_mv:** includes the roughly 20 mV by which BLL rises above VDD as PCB rises.
 
 ### Read under mismatch (read_mc)

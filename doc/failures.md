@@ -239,3 +239,14 @@ The first design above was replaced: its isolated pair gates floated through the
   - The amplifier's drain lanes also differed by 1.6 fF (Di 8.5 fF, 3.7 fF of it to the DIN track
     beside its lane, against Dr 6.9 fF). Fix: DIN over the amplifier on Metal4 and a VSS shield
     mirroring the VDDP track: Di 6.881 fF, Dr 6.935 fF.
+- **CI on the extracted slice failed three ways** (clean clone of b3a38ef):
+  - macro_ret probed the write driver's gate nodes as v(xdut.xcol0.xwd.dnl); the extracted column
+    is flat, its nets named xwd_dnl, so all three runs gave no value after simulating. Fix:
+    gen_macro.py writes the flat names (checked on a short run of the CI deck).
+  - blr_bias stopped with 'timestep too small' at tt, 426 ns into the VDD ramp (node iso), where
+    the 256 cells settle together; with the trapezoidal method alone it stopped at ss, 640 ns.
+    Fix: trapezoidal at trtol=1 and bench-only step marks every 0.25 ns through the ramp, as the
+    macro benches have: tt, ss and ff complete (dev).
+  - The planted cell fault (NL and AR widths swapped in the schematic) no longer moved
+    read_disturb: the benches simulate the drawn cell, which keeps its sizes. Fix: the fault
+    moved to the column's configuration, where LVS catches it.

@@ -3,7 +3,7 @@
 
 Usage: crossings_doc.py BUILD_FOLDER OUTPUT.md
 
-Every run folder is BUILD_FOLDER/out-GROUP/spec/BENCH/CONDITION[/sample_N]/run.log, with the
+Every run folder is BUILD_FOLDER/out-GROUP/spec/BENCH/CONDITION[_sample_N]/run.log, with the
 figures printed as `name = value`. A run that left no log or misses a figure is written as
 missing, and the script then exits 1 once the table is written.
 """
@@ -86,18 +86,21 @@ def condition_label(name):
     if "temp" in values:
         text.append(f"{values.pop('temp')} C")
     if "speed" in values:
-        text.append("FAST" if values.pop("speed") == "1" else "LOW")
+        text.append("FAST" if float(values.pop("speed")) == 1 else "LOW")
     text += [f"{k}={v}" for k, v in values.items()]
     return ", ".join(text)
 
 
+SAMPLE = re.compile(r"_sample_\d+$")
+
+
 def collect(build):
-    """{bench: {condition: [figures of each sample or the one run]}}"""
+    """{bench: {condition: [figures of each sample or the one run]}}; a mismatch sample's folder
+    is its condition's name with _sample_N at the end."""
     runs = {}
-    for log in sorted(build.glob("out-*/spec/*/*/run.log")) + sorted(
-            build.glob("out-*/spec/*/*/*/run.log")):
+    for log in sorted(build.glob("out-*/spec/*/*/run.log")):
         rel = log.relative_to(build).parts
-        bench, condition = rel[2], rel[3]
+        bench, condition = rel[2], SAMPLE.sub("", rel[3])
         runs.setdefault(bench, {}).setdefault(condition, []).append(read_log(log))
     return runs
 
@@ -142,8 +145,9 @@ def main(argv):
     text = [
         "# Crossings",
         "",
-        "Each block's shortest bench run once at the process crossings, on the schematic, by",
-        "`make crossings` (outside CI). Conditions: sf and fs at both supply ends and at 0 and 85 C;",
+        "Each block's shortest bench run once at the process crossings by `make crossings` (outside",
+        "CI), with the drawn column's extraction wherever a bench holds the column and the other",
+        "blocks on their schematics. Conditions: sf and fs at both supply ends and at 0 and 85 C;",
         "slow-cold (ss, 0.95 V, 0 C); fast-hot at the low supply (ff, 85 C); and the passives at the",
         "corner opposite the MOS (ss_rbcs: ss MOS with rhigh and MIM at bcs, 1.08 V / LOW 0.95 V, 0 C;",
         "ff_rwcs: ff MOS with rhigh and MIM at wcs, 1.32 V / LOW 1.05 V, 85 C). The rows column holds",

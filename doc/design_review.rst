@@ -240,7 +240,7 @@ holds this table.
      - serious
      - estimates that the extraction now holds taken out of rowdec, westandby_sram and refcol; the amplifier's BLL track cut at its IN contact; plan change v5 (review V9-V13): keeper PMOS 0.8 um, setters 1.2 um, OUTB into a kit NOR2_2 as the Q stage, the FAST tap's replica at three times the cell's widths (doc/failures.md lists the attempts)
      - macro_access_fast at ss 0 and 85 C on the extracted slice (CI)
-     - RESULT_L1
+     - t_access_fast 3.457 ns (0 C) and 3.387 ns (85 C) at ss 1.08 V; t_access_low 9.119 / 8.291 ns at ss 0.95 V (CI of b3a38ef, extracted column)
    * - L2
      - The drawn amplifier's drain lanes unequal
      - extraction: Di 8.5 fF of wiring (3.7 fF of it to the DIN track beside its lane) against Dr 6.9 fF
@@ -261,14 +261,14 @@ holds this table.
      - serious until shown
      - none in the circuit: the tap is 30 ps shorter and BLL swings about 0.4 V by SAE at ss; read_mc samples the cell, amplifier, DBL and tap together
      - read_mc_fast, 40 samples at ss (CI); read_mc at sf in make crossings
-     - RESULT_V10
+     - read_mc_fast 40 of 40 at ss 1.08 V 0 C, BLL swing reading 0 at least 319.6 mV against dV_ref 69.1-70.1 mV, worst margin0 251.4 mV (CI of b3a38ef); the crossings' read_mc at sf and fs is in doc/crossings.md
    * - V11
      - Sixteen amplifiers kick the shared DBL (review of plan change v5)
      - any read of 0; the reviewer was not given CBALANCE
      - lesser
      - no change: CBALANCE (R1) gives each amplifier's share of DBL what BLL carries, so the kick is common mode
      - column_read bll_dip_mv and dbl_dip_mv (CI, column configuration)
-     - RESULT_V11
+     - on the extracted column DBL dips 37-95 mV more than BLL (CBALANCE sized for the schematic's BLL); margin0 at least 278.4 mV (CI of b3a38ef, column configuration); open (signoff/pending: kick_balance)
    * - V12
      - dV_ref can fall to 60 mV (review of plan change v5)
      - ss 0.95 V, ff 85 C bitline leakage while reading 1

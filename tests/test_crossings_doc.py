@@ -9,7 +9,7 @@ import crossings_doc  # noqa: E402
 def run_log(build, group, bench, condition, text, sample=None):
     folder = build / f"out-{group}" / "spec" / bench / condition
     if sample is not None:
-        folder = folder / f"sample_{sample}"
+        folder = folder.with_name(f"{condition}_sample_{sample}")
     folder.mkdir(parents=True)
     (folder / "run.log").write_text(text)
 
@@ -21,6 +21,8 @@ def test_condition_labels():
     assert crossings_doc.condition_label("sf_temp_0.0_vdd_0.95") == "sf, 0.95 V, 0.0 C"
     assert crossings_doc.condition_label("ff_rwcs") == "ff_rwcs"
     assert crossings_doc.condition_label("fs_speed_1_temp_85.0") == "fs, 85.0 C, FAST"
+    assert crossings_doc.condition_label("sf_speed_0.0_temp_0.0") == "sf, 0.0 C, LOW"
+    assert crossings_doc.condition_label("sf_speed_1.0_temp_0.0") == "sf, 0.0 C, FAST"
 
 
 def test_met_and_missed_rows(tmp_path):
@@ -37,7 +39,7 @@ def test_met_and_missed_rows(tmp_path):
 
 def test_samples_show_range_and_any_miss(tmp_path):
     for k, ok in enumerate([1, 1, 0]):
-        run_log(tmp_path, "m", "read_mc", "sf_speed_1_temp_0.0",
+        run_log(tmp_path, "m", "read_mc", "sf_speed_1.0_temp_0.0",
                 f"read_ok = {ok}\nmargin1_mv = {90 + k}\nmargin0_mv = 400\nswing0_mv = 500\n"
                 f"dvref_mv = 65\ntap_ps = 470\n", sample=k)
     lines, missing = crossings_doc.table("read_mc", crossings_doc.collect(tmp_path)["read_mc"])

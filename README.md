@@ -37,8 +37,9 @@ blocks are simulated from their schematics with junction areas and estimated wir
 prints such mixed runs as "on the schematic". Unmet and unbuilt items are in signoff/pending, and
 every review finding with its test and result in doc/design_review.rst.
 
-Figures from `.ci/run` on a clean clone of commit b3a38ef (HOME unset), the extracted column in
-every bench, unless the run column names another; "dev" marks a `signoff sim` run of the same bench.
+Figures from `.ci/run` on a clean clone of commit d6f4e9d (HOME unset), the extracted column in
+every bench, unless the run column names another; the run of b3a38ef before it, with the same
+circuits, gave the same figures where it completed. "dev" marks a `signoff sim` run of the same bench.
 
 | row | limit | figure | run |
 |---|---|---|---|
@@ -46,20 +47,20 @@ every bench, unless the run column names another; "dev" marks a `signoff sim` ru
 | func_fast: march, FAST, every corner | 512 bits | 512 at tt, ss and ff, each at 1.08 and 1.32 V; Q held through the writes (q_hold) 256 of 256 in all six | CI, macro_fast |
 | func_low: march, LOW, 0.95-1.05 V | 512 bits | not run on the extracted slice (kept out of CI for time); 512 at tt 0.95 V on the schematic (dev, an earlier design) | - |
 | func_low_0v9 (stretch), tt 0.9 V | 512 bits | not run | - |
-| ret_hold: zeros through retention | 256 bits | 256 at tt and ss (the ff run was stopped); in CI of b3a38ef the three runs ended in a probe-name error after simulating, mended since | CI of 62cc712 (stopped at 19:46, the extracted column with the earlier amplifier) |
+| ret_hold: zeros through retention | 256 bits | 256 at tt, ss and ff | CI, macro_ret |
 | t_access_fast, ss 1.08 V, 0 / 85 C | 3.5 ns | 3.457 / 3.387 ns | CI, macro_access_fast |
 | t_access_low, ss 0.95 V, 0 / 85 C | 12 ns | 9.119 / 8.291 ns | CI, macro_access_low |
 | rsnm: read SNM, worst of 40, tt 0.95 V | 70 mV | 186.0 mV (cell schematic) | CI, cell_margins |
 | write_margin: worst of 40, tt 0.95 V | 140 mV | 266.1 mV (cell schematic) | CI, cell_margins |
 | read_disturb: rise of the 0 node | 200 mV | 137.9 mV at ff 1.32 V (69.0-111.9 mV elsewhere); the column's own configuration gives the same | CI, column_read, both configurations |
-| leak_ret: ff 1.32 V 85 C | 1.5 uA | not measured on the extracted slice yet; 0.941 uA on the schematic (columns 0.582, BLR bias 0.152, reference column 0.130, sequencer 0.052, header 0.025) | CI of 665a22d (schematic) |
-| leak_ret_typ (stretch): tt 1.2 V 27 C | 0.2 uA | 0.0996 uA; ss 0.0533 uA | CI of 62cc712 (stopped) |
+| leak_ret: ff 1.32 V 85 C | 1.5 uA | 0.938 uA: columns 0.578, BLR bias 0.152, reference column 0.128, sequencer 0.055, header 0.025; VDDP settles at 56 mV (0.941 uA on the schematic) | CI, macro_ret |
+| leak_ret_typ (stretch): tt 1.2 V 27 C | 0.2 uA | 0.0999 uA (BLR bias 0.086, columns 0.010); ss 0.0534 uA | CI, macro_ret |
 | p_active: FAST 1.2 V 27 C | 500 uW | 446.1 uW (64 of 64 bits read right in the same run); 373.1 uW on the schematic | CI, macro_power |
-| blr_divider | 200 nA | 122.6 nA at ff, 67.3 at tt, 41.6 at ss | dev, blr_bias (the fixed deck of the last commit) |
+| blr_divider | 200 nA | 122.6 nA at ff, 67.3 at tt, 41.6 at ss | CI, blr_bias |
 | wake_ok, t_wake, wake_inrush (own) | 1; 150 ns; 5 mA | all right; 45.9 / 65.1 / 40.4 ns; 1.40 / 0.91 / 1.63 mA at tt / ss 0 C / ff | CI, wake |
 | sa_offset_sigma (own), 40 samples | 12 mV | 7.78 mV at tt 1.2 V, 6.36 mV at ss 1.08 V, 11.22 mV at ff 1.32 V (amplifier schematic) | CI, sa_offset |
 | read_mc_fast / read_mc_low (own), 40 samples, ss | read right | FAST 1.08 V: 40 of 40 (worst margins at SAE 88.7 mV reading 1, 251.4 mV reading 0; BLL swing reading 0 at least 319.6 mV against dV_ref 69.1-70.1 mV); LOW 0.95 V: 40 of 40 (78.0 / 976.8 mV; swing 937.6 mV against 60.4-61.0 mV) | CI, read_mc |
-| column slice: DRC, LVS, LU.b, wide-line spacing | 0 errors; match; 20 um | 0; 237 devices and 119 nets match; every N+ area within 6.24 um of a tie; no wide-line space violation | CI, column configuration and `make kitrules` |
+| column slice: DRC, LVS, LU.b, wide-line spacing | 0 errors; match; 20 um | 0; 235 devices and 118 nets match; every N+ area within 6.25 um of a tie; no wide-line space violation | CI, column configuration and `make kitrules` |
 | planted faults (layout: a pair drain on the wrong lane; circuit: the cell's NL and AR swapped in its schematic) | caught | both caught by LVS | CI, column configuration |
 | model_swing, bist_* | - | not built | - |
 
@@ -70,6 +71,11 @@ set/reset stage and the keeper PMOS) 0.71, OUTB to Q 0.09 ns; reading 1 the ampl
 0.51 ns and OUTB to Q 0.11 ns. The plan's 2.2 ns aim is not reached: the control path alone takes
 2.0 ns before the wordline rises.
 
+Crossings (`make crossings`, doc/crossings.md, outside CI): column_read, blr_bias, rowdec_check,
+wake and read_mc meet their rows at sf and fs (both supply ends, 0 and 85 C), slow-cold, fast-hot
+at the low supply and with the passives opposite the MOS, except the wake bench with ss MOS and
+bcs passives, which stops numerically at the header's turn-on (signoff/pending: crossings).
+
 Step control: every whole-macro deck integrates with the trapezoidal method at trtol=1, a largest
 step of 0.5 ns and KLU (benches/gen_macro.py). `make step-check` (doc/runs/step_check.txt) reran
 macro_access_fast at tt with trtol and the largest step halved on the extracted column: t_access
@@ -79,15 +85,15 @@ macro_access_fast at tt with trtol and the largest step halved on the extracted 
 
 | bench (runs in CI) | simulated | wall time in CI | run |
 |---|---|---|---|
-| macro_fast (6) | 0.3 us start, 64 accesses | about 37-40 min each | CI of b3a38ef |
-| macro_ret (3) | 0.3 us start, 32 accesses, 0.4 ms in RET | up to 56 min (ff) | CI of b3a38ef |
+| macro_fast (6) | 0.3 us start, 64 accesses | about 37-40 min each | CI of b3a38ef and d6f4e9d |
+| macro_ret (3) | 0.3 us start, 32 accesses, 0.4 ms in RET | up to 57 min (ff) | CI of d6f4e9d |
 | macro_access_fast (2), macro_access_low (2), macro_power (1), wake (3) | 0.3-0.7 us | 5-10 min each | CI of b3a38ef |
 | macro_access_fast alone at tt, one thread | 0.3 us start, 8 accesses | 6.6 min | make step-check |
 | macro_low (not in CI) | 0.3 us start, 64 accesses at 25 MHz | 88 min at tt 0.95 V beside 11 other runs (schematic, earlier design) | dev |
 | macro_ret_data (not in CI) | 64 accesses, two RET holds | not completed | - |
 
-CI's wall time on a clean clone of b3a38ef with HOME unset: 3406 s (57 min), 341 CPU-minutes,
-with two to four development runs beside it on the 8-core machine. That is inside the 60 min
+CI's wall time on a clean clone of d6f4e9d with HOME unset: 3504 s (58.4 min), 346 CPU-minutes,
+with two development runs (the crossings) beside it on the 8-core machine; b3a38ef took 3406 s. That is inside the 60 min
 budget only because the LOW march (seven runs) and the retention data passes (three) stay out of
 CI (signoff/pending: func_low, ret_data, ci_time); with them CI would take about twice as long.
 Device evaluation is about 90% of every run. The step control was tried looser three ways and

@@ -118,7 +118,7 @@ current from VDD.
 
 The slice is drawn in Magic Tcl, one script a block (layout/cell8t.tcl, precharge.tcl,
 write_driver.tcl, sense_amp.tcl), assembled by layout/column.tcl (`make layout`, which writes
-build/layout/column.gds). It is 4.8 um wide and 105.09 um tall (504.4 um2).
+build/layout/column.gds). It is 4.8 um wide and 105.39 um tall (505.9 um2).
 
 ![column slice, bottom at the left](img/column_layout.png)
 
@@ -136,9 +136,9 @@ ISOB, BLR_BIAS, SAE and DBL on Metal3) run across the full width, so that column
 side. ISO reaches the Q stage on a Metal4 strap over the amplifier.
 
 Checks, from `signoff run signoff/column.toml` on this layout: zero DRC errors in the kit's KLayout
-deck (density and antenna rules are not run by it), and an LVS match of 237 devices and 119 nets.
+deck (density and antenna rules are not run by it), and an LVS match of 235 devices and 118 nets.
 The project's own measure of two kit rules (`make kitrules`, layout/kitrules.py) finds every N+
-area outside NWell within 6.24 um of a substrate tie (LU.b asks 20 um), and no space under the
+area outside NWell within 6.25 um of a substrate tie (LU.b asks 20 um), and no space under the
 wide-line rules (15 Metal1 parts are wider than 0.3 um and 2 Metal5 parts wider than 0.39 um;
 no Metal2 to Metal4 line is wider than 0.39 um).
 
@@ -211,21 +211,24 @@ Notes on the table:
 
 ### Read under mismatch (read_mc)
 
-benches/read_mc.sp reads a 1 and a 0 through the column's cell and amplifier, refcol with sixteen
-REF loads, and the sense-enable tap of sae_delay started by the dummy wordline, all in one
-mismatch sample. 40 fixed-seed samples at ss, schematic (development configuration):
+benches/read_mc.sp reads a 1 and a 0 through the column's cell and amplifier (the extracted
+column), refcol with sixteen REF loads and the other fifteen columns' DBL line, and the
+sense-enable tap of sae_delay started by the dummy wordline, all in one mismatch sample. 40
+fixed-seed samples at ss, CI of b3a38ef:
 
-| mode, vdd | read_ok | worst margin1 | worst margin0 | dvref |
-|---|---|---|---|---|
-| FAST, 1.08 V, 0 C | 40 of 40 | 89.5 mV | 408.5 mV | 65.1-65.9 mV |
-| LOW, 0.95 V, 0 C | 40 of 40 | 78.2 mV | 998.4 mV | 56.5-57.1 mV |
+| mode, vdd | read_ok | worst margin1 | worst margin0 | BLL swing reading 0 | dvref | tap |
+|---|---|---|---|---|---|---|
+| FAST, 1.08 V, 0 C | 40 of 40 | 88.7 mV | 251.4 mV | 319.6-454.7 mV | 69.1-70.1 mV | 421-448 ps |
+| LOW, 0.95 V, 0 C | 40 of 40 | 78.0 mV | 976.8 mV | 937.6-945.9 mV | 60.4-61.0 mV | 4167-4720 ps |
 
 ### Sense-amplifier offset (sa_offset)
 
 benches/sa_offset.sp: one amplifier, IN and REF fed through kit rhigh from DC levels, IN on 14 fF
 and REF on 3 fF (its share of DBL), SAE from a kit buf_4. Two bisections to 0.78 mV, one from
 each latch state, give the offset (their mean) and the hysteresis (their difference). 40
-fixed-seed samples, schematic (development configuration):
+fixed-seed samples, schematic. The rows' sigmas in CI of b3a38ef (output stage as now): 7.78 mV
+at tt 1.2 V, 6.36 mV at ss 1.08 V, 11.22 mV at ff 1.32 V. The table below is from a development
+configuration with the earlier output stage (0.3 um keeper, OUT into a NOR2B):
 
 | corner, vdd | sigma | mean | mean hysteresis |
 |---|---|---|---|

@@ -250,3 +250,8 @@ The first design above was replaced: its isolated pair gates floated through the
   - The planted cell fault (NL and AR widths swapped in the schematic) no longer moved
     read_disturb: the benches simulate the drawn cell, which keeps its sizes. Fix: the fault
     moved to the column's configuration, where LVS catches it.
+- **The wake bench stops at one crossing** (`make crossings`): with ss MOS and the passives at bcs
+  (1.08 V, 0 C), ngspice stops with 'timestep too small' at 178 ns, 28 ns after RET falls, at the
+  header's turn-on, naming the bench's CLK buffer node, as the first cut's F1 stop did. The same
+  bench completes at ss with wcs passives (CI) and at sf, fs and ff_rwcs. Cause not found; not
+  mended (signoff/pending: crossings).

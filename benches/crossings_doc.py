@@ -13,42 +13,42 @@ from pathlib import Path
 
 FIGURE = re.compile(r"^([A-Za-z_][A-Za-z0-9_]*) = (\S+)")
 
-# bench: (figure, column heading, scale, format, test against the row or None)
+# bench: (figure, column heading, format, test against the row or None)
 COLUMNS = {
     "column_read": [
-        ("read_ok", "read right", 1, "{:.0f}", lambda v: v == 1),
-        ("disturb_mv", "disturb (mV, max 200)", 1, "{:.1f}", lambda v: v <= 200),
-        ("margin1_mv", "margin reading 1 (mV)", 1, "{:.1f}", None),
-        ("margin0_mv", "margin reading 0 (mV)", 1, "{:.1f}", None),
-        ("dvref_mv", "dV_ref at SAE (mV)", 1, "{:.1f}", None),
-        ("sense_ps", "SAE to OUT (ps)", 1, "{:.0f}", None),
+        ("read_ok", "read right", "{:.0f}", lambda v: v == 1),
+        ("disturb_mv", "disturb (mV, max 200)", "{:.1f}", lambda v: v <= 200),
+        ("margin1_mv", "margin reading 1 (mV)", "{:.1f}", None),
+        ("margin0_mv", "margin reading 0 (mV)", "{:.1f}", None),
+        ("dvref_mv", "dV_ref at SAE (mV)", "{:.1f}", None),
+        ("sense_ps", "SAE to OUT (ps)", "{:.0f}", None),
     ],
     "blr_bias": [
-        ("i_divider_na", "divider (nA, max 200)", 1, "{:.1f}", lambda v: v <= 200),
-        ("v_blr_ratio", "BLR_BIAS / VDD", 1, "{:.3f}", None),
-        ("settle_us", "settling (us)", 1, "{:.2f}", None),
+        ("i_divider_na", "divider (nA, max 200)", "{:.1f}", lambda v: v <= 200),
+        ("v_blr_ratio", "BLR_BIAS / VDD", "{:.3f}", None),
+        ("settle_us", "settling (us)", "{:.2f}", None),
     ],
     "rowdec_check": [
-        ("fast_rows_right", "FAST right rows (of 5)", 1, "{:.0f}", lambda v: v == 5),
-        ("fast_timing_fails", "FAST timing fails", 1, "{:.0f}", lambda v: v == 0),
-        ("fast_dwl_wl1_skew_ps", "DWL against WL1 (ps)", 1, "{:.0f}", None),
-        ("fast_dwl_sae_ps", "FAST tap (ps)", 1, "{:.0f}", None),
-        ("low_rows_right", "LOW right rows (of 5)", 1, "{:.0f}", lambda v: v == 5),
-        ("low_dwl_sae_ps", "LOW tap (ps)", 1, "{:.0f}", None),
-        ("ret_wl_max_mv", "WL in retention (mV)", 1, "{:.3g}", None),
+        ("fast_rows_right", "FAST right rows (of 5)", "{:.0f}", lambda v: v == 5),
+        ("fast_timing_fails", "FAST timing fails", "{:.0f}", lambda v: v == 0),
+        ("fast_dwl_wl1_skew_ps", "DWL against WL1 (ps)", "{:.0f}", None),
+        ("fast_dwl_sae_ps", "FAST tap (ps)", "{:.0f}", None),
+        ("low_rows_right", "LOW right rows (of 5)", "{:.0f}", lambda v: v == 5),
+        ("low_dwl_sae_ps", "LOW tap (ps)", "{:.0f}", None),
+        ("ret_wl_max_mv", "WL in retention (mV)", "{:.3g}", None),
     ],
     "wake": [
-        ("wake_ok", "write and read right", 1, "{:.0f}", lambda v: v == 1),
-        ("t_wake_ns", "t_wake (ns, max 150)", 1, "{:.1f}", lambda v: v <= 150),
-        ("i_peak_ma", "peak VDD current (mA, max 5)", 1, "{:.2f}", lambda v: v <= 5),
+        ("wake_ok", "write and read right", "{:.0f}", lambda v: v == 1),
+        ("t_wake_ns", "t_wake (ns, max 150)", "{:.1f}", lambda v: v <= 150),
+        ("i_peak_ma", "peak VDD current (mA, max 5)", "{:.2f}", lambda v: v <= 5),
     ],
     "read_mc": [
-        ("read_ok", "right reads", 1, "{:.0f}", lambda v: v == 1),
-        ("margin1_mv", "margin reading 1 (mV)", 1, "{:.1f}", None),
-        ("margin0_mv", "margin reading 0 (mV)", 1, "{:.1f}", None),
-        ("swing0_mv", "swing reading 0 (mV)", 1, "{:.0f}", None),
-        ("dvref_mv", "dV_ref (mV)", 1, "{:.1f}", None),
-        ("tap_ps", "tap (ps)", 1, "{:.0f}", None),
+        ("read_ok", "right reads", "{:.0f}", lambda v: v == 1),
+        ("margin1_mv", "margin reading 1 (mV)", "{:.1f}", None),
+        ("margin0_mv", "margin reading 0 (mV)", "{:.1f}", None),
+        ("swing0_mv", "swing reading 0 (mV)", "{:.0f}", None),
+        ("dvref_mv", "dV_ref (mV)", "{:.1f}", None),
+        ("tap_ps", "tap (ps)", "{:.0f}", None),
     ],
 }
 
@@ -69,7 +69,7 @@ def condition_label(name):
     """sf_temp_0_vdd_0.95 -> 'sf, 0.95 V, 0 C' (other at-values kept as name=value)."""
     parts = name.split("_")
     corner = []
-    while parts and parts[0] not in ("temp", "vdd", "speed", "vdd", "tret"):
+    while parts and parts[0] not in ("temp", "vdd", "speed", "tret"):
         corner.append(parts.pop(0))
     values = {}
     while len(parts) >= 2:
@@ -113,8 +113,8 @@ def table(bench, conditions):
     for condition in sorted(conditions):
         samples = conditions[condition]
         cells, verdict = [], "met"
-        for figure, _, scale, form, test in columns:
-            values = [s[figure] * scale for s in samples if figure in s]
+        for figure, _, form, test in columns:
+            values = [s[figure] for s in samples if figure in s]
             if len(values) < len(samples) or not values:
                 cells.append("missing")
                 missing += 1

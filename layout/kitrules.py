@@ -114,11 +114,15 @@ def lu_b(layout, cell):
     return uncovered, high
 
 
+def wider_than(shapes, wider, dbu):
+    """The parts of the shapes that are wider than `wider` um (an opening by just over half)."""
+    half = round(wider / dbu / 2) + 1
+    return shapes.sized(-half).sized(half) & shapes
+
+
 def wide_parts(layout, cell, name, wider):
     """The parts of each polygon on the layer that are wider than `wider` um."""
-    metal = region(layout, cell, METALS[name])
-    half = round(wider / layout.dbu / 2) + 1
-    return metal.sized(-half).sized(half) & metal
+    return wider_than(region(layout, cell, METALS[name]), wider, layout.dbu)
 
 
 def wide_space(layout, cell, name, space, wider, run):
@@ -127,10 +131,9 @@ def wide_space(layout, cell, name, space, wider, run):
     dbu = layout.dbu
     metal = region(layout, cell, METALS[name])
     found = db.EdgePairs()
-    half = round(wider / dbu / 2) + 1
     polygons = list(metal.each())
     for index, poly in enumerate(polygons):
-        wide = db.Region(poly).sized(-half).sized(half) & db.Region(poly)
+        wide = wider_than(db.Region(poly), wider, dbu)
         if wide.is_empty():
             continue
         others = db.Region([p for k, p in enumerate(polygons) if k != index])

@@ -188,21 +188,22 @@ step-check-report:
 	  done; done; } > doc/runs/step_check.txt
 	cat doc/runs/step_check.txt
 
-# RET against a write's CLK edge (design review F6, case C2): benches/ret_edge.sp at tt with RET
+# RET against a write's CLK edge (design review F6, case C2): benches/ret_edge.sp at tt, ss and ff with RET
 # rising tret after the CLK rise, in steps; doc/runs/ret_edge.txt keeps, for each step, the word
 # read back (15450 old, 50085 new), whether it is the new one, and edge_ok.
 RET_EDGE_STEPS ?= -3e-10,0,3e-10,3.5e-10,4e-10,5e-10,1e-9,2e-9
+RET_EDGE_CORNERS ?= tt,ss,ff
 .PHONY: ret-edge ret-edge-report
 ret-edge: netlists layout
 	@rm -rf build/ret_edge && mkdir -p build/ret_edge
 	@{ echo 'include = "$(CURDIR)/signoff/westandby.limits.toml"'; sed -n '/^\[library\]/,/^options/p' signoff/westandby.toml; \
 	   printf '[[bench]]\nname = "ret_edge"\ndeck = "benches/ret_edge.sp"\nminutes = 60\n'; } > build/ret_edge/edge.toml
-	-signoff sim build/ret_edge/edge.toml ret_edge --corner tt --at tret=$(RET_EDGE_STEPS) -j 4 --out build/ret_edge/out > build/ret_edge/sim.txt 2>&1
+	-signoff sim build/ret_edge/edge.toml ret_edge --corner $(RET_EDGE_CORNERS) --at tret=$(RET_EDGE_STEPS) -j 3 --out build/ret_edge/out > build/ret_edge/sim.txt 2>&1
 	$(MAKE) ret-edge-report
 
 ret-edge-report:
 	@mkdir -p doc/runs
-	@{ echo "# make ret-edge: benches/ret_edge.sp, tt 1.2 V 27 C, schematic; one run a step, tret in seconds"; \
+	@{ echo "# make ret-edge: benches/ret_edge.sp at $(RET_EDGE_CORNERS) (tt 1.2 V 27 C, ss 1.08 V 0 C, ff 1.32 V 85 C), the extracted column with the other blocks on their schematics; one run a step, tret in seconds"; \
 	  for d in build/ret_edge/out/spec/ret_edge/*/; do \
 	    echo "$$(basename $$d): $$(grep -hE '^(word|word_new|edge_ok) = ' $$d/run.log | awk '{printf "%s %g  ", $$1, $$3}')"; \
 	  done; } > doc/runs/ret_edge.txt
@@ -245,3 +246,38 @@ crossings-report:
 .PHONY: layout-png
 layout-png: build/layout/column.gds
 	$(PYTHON) layout/plot_layout.py build/layout/column.gds doc/img/column_layout.png
+
+# ---- datasheet curves
+
+# The read butterfly of cell8t at tt 0.95 V without mismatch: doc/runs/butterfly_tt_0v95.csv and
+# doc/img/butterfly.png, from the run folder that cell_margins leaves.
+BUTTERFLY := build/butterfly
+.PHONY: butterfly
+butterfly: netlists
+	signoff sim signoff/westandby.toml cell_margins --corner tt --samples 0 --at vdd=0.95 --out $(BUTTERFLY)
+	$(PYTHON) benches/butterfly_doc.py $(BUTTERFLY)/spec/cell_margins/tt_vdd_0.95 \
+	  doc/runs/butterfly_tt_0v95.csv doc/img/butterfly.png
+
+# The model's records, outside CI (doc/runs/, doc/img/): model_agree at tt, ss and ff and over each
+# mode's supply at tt; the cell's read current and the amplifier's offset, 40 samples at each
+# corner's FAST and LOW supply; then the leakage curve by block (benches/leak_blocks.sp on the
+# extracted column that the first run leaves), the bit-error rates and the swing plot.
+RECORDS := build/records
+.PHONY: model-records
+model-records: netlists layout
+	@rm -rf $(RECORDS) && mkdir -p $(RECORDS)
+	@{ echo 'include = "$(CURDIR)/signoff/westandby.limits.toml"'; sed -n '/^\[library\]/,/^options/p' signoff/westandby.toml; \
+	   printf '[[bench]]\nname = "cell_iread"\ndeck = "benches/cell_iread.sp"\n'; \
+	   printf '[[bench]]\nname = "sa_offset"\ndeck = "benches/sa_offset.sp"\n'; } > $(RECORDS)/records.toml
+	signoff sim signoff/westandby.toml model_agree --corner tt,ss,ff -j 3 --out $(RECORDS)/agree
+	signoff sim signoff/westandby.toml model_agree --corner tt --at vdd=1.08,1.14,1.26,1.32 -j 3 --out $(RECORDS)/agree_fast
+	signoff sim signoff/westandby.toml model_agree --corner tt --at vdd_low=0.95,0.975,1.025,1.05 -j 3 --out $(RECORDS)/agree_low
+	signoff sim $(RECORDS)/records.toml cell_iread --corner tt --at vdd=1.2,1.0 --samples 40 -j 3 --out $(RECORDS)/iread_tt
+	signoff sim $(RECORDS)/records.toml cell_iread --corner ss --at vdd=1.08,0.95 --samples 40 -j 3 --out $(RECORDS)/iread_ss
+	signoff sim $(RECORDS)/records.toml cell_iread --corner ff --at vdd=1.32,1.05 --samples 40 -j 3 --out $(RECORDS)/iread_ff
+	signoff sim $(RECORDS)/records.toml sa_offset --corner tt --at vdd=1.2,1.0 --samples 40 -j 3 --out $(RECORDS)/offset_tt
+	signoff sim $(RECORDS)/records.toml sa_offset --corner ss --at vdd=1.08,0.95 --samples 40 -j 3 --out $(RECORDS)/offset_ss
+	signoff sim $(RECORDS)/records.toml sa_offset --corner ff --at vdd=1.32,1.05 --samples 40 -j 3 --out $(RECORDS)/offset_ff
+	$(PYTHON) model/records.py leak --column extracted --extracted $(RECORDS)/agree/netlists/column.spice --jobs 3
+	$(PYTHON) model/records.py ber
+	$(PYTHON) model/records.py swing

@@ -1,6 +1,11 @@
 westandby-sram sa_offset: input offset of one sense amplifier, one mismatch sample, by bisection
 .param voff=0 ostart=0 dvref=0.1 tedge=100p
 .param tsae=1n
+* OUTB is read tdec after SAE: 1.1 ns at FAST's supplies; 3.1 ns below 1.07 V (LOW), where at ss
+* 0.95 V 0 C some samples have not decided by 1.1 ns
+.param tdec={vdd < 1.07 ? 3.1n : 1.1n}
+.csparam tread={tsae+tdec}
+.csparam tstop={tsae+tdec+0.1n}
 
 VDDP vddp 0 {vdd}
 
@@ -54,9 +59,9 @@ while st < 2
     set vv = "$&v"
     alterparam voff = $vv
     reset
-    tran 2p 2.2n
-    meas tran vo find v(outb) at=2.1n
-    meas tran vs find v(sae) at=2.1n
+    tran 2p $&tstop
+    meas tran vo find v(outb) at=$&tread
+    meas tran vs find v(sae) at=$&tread
     set vos = "$&vo"
     set vss = "$&vs"
     destroy all

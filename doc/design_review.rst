@@ -8,7 +8,8 @@ was found while mending F1, and V1-V8 from the review of plan v4 (the changed se
 header turn-on, FAST tap and dummy decode), held by a reviewer given only the specification and
 the changed plan. L1 and L2 were found once the drawn column went into every bench, and V9-V13
 come from the review of plan change v5 (the amplifier's output and the Q stage), again by a
-reviewer given only the specification and the change. Rows up to V8 give figures from the
+reviewer given only the specification and the change. P1-P7 are the lesser findings of the plan
+review. Rows up to V8 give figures from the
 schematic; L1, L2 and V9-V13 from the extracted column with the other blocks on their schematics.
 "CI" means `signoff run signoff/westandby.toml` in `.ci/run` on a clean clone of the commit that
 holds this table.
@@ -29,8 +30,8 @@ holds this table.
      - any read of 0, tt 1.2 V: sixteen amplifiers kick DBL, one kicks BLL
      - serious
      - first cut: PMOS switches isolating IN and REF. Second design (F3): inputs straight on the pair, CBALANCE on REF so each amplifier's share of DBL equals BLL's own load, and the kick lands alike on both inputs
-     - column_read (sixteen amplifiers on DBL, mixed data) at every corner; read_mc with 40 samples at ss in both modes; macro_access_fast/_low read the solid words 0x0000 and 0xFFFF
-     - column_read reads right at every corner and supply, the kick landing alike on BLL and DBL (bll_dip and dbl_dip within 22 mV of each other, dev); read_mc FAST 40 of 40 at ss (CI); the access benches read 0xFFFF and 0x0000 right at ss 0 and 85 C in both modes (CI)
+     - column_read (sixteen amplifiers on DBL, mixed data) at every corner; read_mc with 40 samples at ss in both modes; macro_access_fast/_low read the solid words 0x0000 and 0xFFFF; model_agree prints the BLL and DBL dips with all sixteen amplifiers firing, and the model charges the imbalance to reading 0
+     - column_read reads right at every corner and supply; on the extracted column DBL dips 43-103 mV more than BLL as the amplifiers fire (model_agree, reading 1, both modes at tt, ss and ff), which the model charges to reading 0 (doc/model.md) and signoff/pending keeps open (kick_balance); read_mc FAST 40 of 40 at ss (CI); the access benches read 0xFFFF and 0x0000 right at ss 0 and 85 C in both modes (CI)
    * - R2
      - Half-rate DBL collapses in LOW
      - LOW, ss 0.95 V, read 0 with a long tap
@@ -100,7 +101,7 @@ holds this table.
      - serious
      - START = P and EN and not RET; ISO waits for BUSYC; no access starts once RET is high
      - make ret-edge (benches/ret_edge.sp, tret swept across the CLK rise), doc/runs/ret_edge.txt
-     - make ret-edge at tt 1.2 V: RET rising 0.3 ns before to 0.35 ns after the CLK rise leaves the old word (the write never starts), 0.4 ns and later gives the new word; the four neighbouring rows unchanged in every case (doc/runs/ret_edge.txt). Other corners not run; no mutual-exclusion element
+     - make ret-edge on the extracted column at tt 1.2 V 27 C, ss 1.08 V 0 C and ff 1.32 V 85 C: in all 24 cases the write either never starts (old word) or completes (new word), edge_ok 1, the four neighbouring rows unchanged (doc/runs/ret_edge.txt). The boundary lies between 0 and 0.3 ns after the CLK rise at ff, 0.35 and 0.4 ns at tt, 0.5 and 1 ns at ss; no mutual-exclusion element
    * - C3
      - Sense amps firing in writes
      - DWL rises in every access; a write would overwrite Q
@@ -280,6 +281,55 @@ holds this table.
      - Q after waking is undefined until the first read (review of plan change v5)
      - any corner: RET falls, no read yet; the output latch powered up with VDDP and may hold either value
      - lesser
-     - no change: Q is defined only after the first read, as it was before the change; the datasheet will say so
-     - none
-     - open (the datasheet is not written yet)
+     - no change: Q is defined only after the first read, as it was before the change; the datasheet says so, and the self-test controller takes Q only from a read in flight
+     - doc/datasheet.md (Operation); bist_sim drives a defined wrong word on Q after waking; bist_reset holds Q at x
+     - closed: the datasheet states it; bist_sim 0 failures in 111 checks and bist_reset 0 unknown of 13200 output bits (CI)
+   * - P1
+     - BLR bias: the follower alone gives 0.3-0.45 V at ss 0 C, and only the sink pulls BLR down after writes of 1 (lesser finding of the plan review)
+     - ss 0 C after writes of 1
+     - lesser
+     - BLR_BIAS kept within 0.3-0.7 VDD, a sink above the worst leakage into BLR, settling judged by dV/dt
+     - blr_bias at every corner (v_blr_ratio, i_load_na, settle_us)
+     - BLR_BIAS / VDD 0.509 (ss) to 0.609 (ff); settling 3.6-7.2 us (CI of d6f4e9d)
+   * - P2
+     - Power-up: latches left to an operating point (lesser finding)
+     - any bench that starts from .op
+     - lesser
+     - RET held at 1 while VDD ramps; benches start from a ramp, never from an .op of latches
+     - every whole-macro deck (benches/gen_macro.py) and blr_bias start from a VDD ramp with RET high
+     - all whole-macro runs in CI start from the ramp
+   * - P3
+     - RET asynchronous: isolation must wait for a running access; SPEED sampled at CLK; datasheet timing (lesser finding)
+     - RET rising during an access
+     - lesser
+     - ISO waits for BUSYC (C2); SPEED latched at CLK; the datasheet gives RET entry and exit
+     - make ret-edge at tt, ss and ff; doc/datasheet.md (Timing)
+     - every step at every corner either leaves the old word or completes the write (doc/runs/ret_edge.txt)
+   * - P4
+     - Decode glitch on the wordlines (lesser finding)
+     - a row select settling after ACT
+     - lesser
+     - ACT only after the decode settles, through the dummy decode (V5)
+     - make rowdec-check; make crossings (rowdec_check at the crossings)
+     - DWL after WL1 by 9-18 ps at the crossings (doc/crossings.md); no wordline glitch seen
+   * - P5
+     - macro_access and macro_power stimulus (lesser finding)
+     - a timed read after a read of the same word; power metered with the bench's drivers
+     - lesser
+     - each timed read follows a read of the opposite word, all 16 Q timed, writes leave Q alone (row q_hold); macro_power meters the macro's VDD over whole cycles with toggling data
+     - macro_access_fast, macro_access_low, macro_fast (q_hold), macro_power (CI)
+     - q_hold 256 of 256 at every corner; p_active 446.1 uW (CI of d6f4e9d)
+   * - P6
+     - refcol stays schematic while the slice is extracted (lesser finding)
+     - DBL load off by 30%
+     - lesser
+     - dV_ref sized for the drawn DBL load (CREF 4.6 um, DBLW from the extraction, L1)
+     - column_read and model_agree print dV_ref at SAE
+     - dV_ref 70.7-129.8 mV on the extracted column, outside the planned 80-120 mV (signoff/pending: dvref_range)
+   * - P7
+     - Header inrush, and the BER model without the cell's read-current spread (lesser finding)
+     - wake at every corner; BER from the mean swing alone
+     - lesser
+     - the header's gate ramped (F1); the model's swing spread is t_tap I_rd / C_BL x sigma_I/I, with sigma_I/I from 40 mismatch samples of the cell (model/swing.py)
+     - wake (CI); make model-records (cell_iread, doc/runs/ber_points.csv)
+     - i_peak 0.91-1.63 mA (CI of d6f4e9d); sigma_I/I in ber_points.csv

@@ -5,8 +5,11 @@ dual-wordline 8T cells, a FAST mode (1.2 V, 100 MHz) and a LOW mode (1.0 V, 25 M
 SPEED pin, and a RET pin that gates the periphery off and holds the data at a leakage limit of
 1.5 uA (1.32 V, fast corner, 85 C). Every block is in transistors, the critical column slice is
 drawn in Magic and its extraction runs in every whole-macro bench, and the macro writes and reads
-its pattern in FAST at every corner; the model, the self-test controller and the datasheet are
-still to come, and the LOW march is kept out of CI for time (signoff/pending).
+its pattern in FAST at every corner. A Python model predicts the bitline swing at sense enable,
+the read bit-error rate and the retention leakage against temperature, and agrees with the
+extracted slice within 6.1%. A march C- self-test controller in SystemVerilog comes with its
+cocotb bench, reset test and OpenROAD flow. The datasheet is doc/datasheet.md. The LOW march is
+kept out of CI for time (signoff/pending).
 
     CLK EN WE A D SPEED RET
       |  |  |  | |   |    |
@@ -62,7 +65,11 @@ circuits, gave the same figures where it completed. "dev" marks a `signoff sim` 
 | read_mc_fast / read_mc_low (own), 40 samples, ss | read right | FAST 1.08 V: 40 of 40 (worst margins at SAE 88.7 mV reading 1, 251.4 mV reading 0; BLL swing reading 0 at least 319.6 mV against dV_ref 69.1-70.1 mV); LOW 0.95 V: 40 of 40 (78.0 / 976.8 mV; swing 937.6 mV against 60.4-61.0 mV) | CI, read_mc |
 | column slice: DRC, LVS, LU.b, wide-line spacing | 0 errors; match; 20 um | 0; 235 devices and 118 nets match; every N+ area within 6.25 um of a tie; no wide-line space violation | CI, column configuration and `make kitrules` |
 | planted faults (layout: a pair drain on the wrong lane; circuit: the cell's NL and AR swapped in its schematic) | caught | both caught by LVS | CI, column configuration |
-| model_swing, bist_* | - | not built | - |
+| model_swing: model against the extracted slice | 15% | 4.43 / 6.08 / 1.56% in FAST and 0.31 / 0.37 / 0.17% in LOW at tt / ss / ff | CI, model_agree |
+| bist_bench, bist_bench_ran: cocotb bench of the march C- controller | 0 failures; 1 check | 0 failures in 111 checks (13 cases) | CI, bist_sim |
+| bist_reset, bist_reset_ran: Icarus reset test | 0 unknown; 1 bit | 0 unknown of 13200 | CI, bist_reset |
+| bist_setup, bist_hold, bist_route: OpenROAD flow, slow and fast corners, 5% derate | 0 ns; 0 ns; 0 | 2.901 ns; 0.063 ns; 0 | CI, bist_flow |
+| planted faults (circuit: the cell's read access widened in its schematic; logic: a read clamped by retention taken as done) | caught | model_swing fails (25.5% in FAST at tt, dev); bist_bench fails (1 failure, dev) | CI, westandby configuration |
 
 Read access at ss 1.08 V 0 C, split along the read of Q0 (dev probe of macro_access_fast on the
 extracted column; reading 0, the slower): CLK to the latch pulse P 0.32 ns, P to BUSY 0.66, BUSY to
@@ -104,12 +111,14 @@ latches) and fewer events per access.
 ## Commands
 
 The project needs the `signoff` command (the project's sign-off tool, installed on its machines),
-ngspice, xschem, Magic, the klayout Python module and the IHP SG13G2 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is
+ngspice, xschem, Magic, Icarus Verilog, OpenROAD with Yosys and OpenROAD-flow-scripts under
+`$FLOW_HOME`, the Python packages in requirements.txt (numpy, scipy, matplotlib, pytest, cocotb,
+klayout) and the IHP SG13G2 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is
 `SIGNOFF PASS` is signed off; today's runs end `SIGNOFF OPEN`, with the open items in
 signoff/pending.
 
     make tt        # set up (netlist the leaf cells, draw the slice) and run the main job: the whole macro at typical
-    make test      # the tests (pytest: the margin extraction, the layout rules, the crossings table)
+    make test      # the tests (pytest: margin extraction, model, layout rules, crossings table)
 
 Others:
 
@@ -128,6 +137,9 @@ Others:
 | `make kitrules` | LU.b and wide-line spacing measured on the slice (layout/kitrules.py; in CI) |
 | `make layout-png` | the slice's picture, doc/img/column_layout.png |
 | `make rowdec-check` | decoder, wordline drivers and taps (doc/rowdec.md) |
+| `make model-records` | the model's records outside CI: swing, bit-error rate and leakage curve (doc/model.md, doc/runs/, doc/img/) |
+| `make butterfly` | the read butterfly for the datasheet (doc/img/butterfly.png) |
+| `make ret-data` | the retention data passes at tt, ss and ff (kept out of CI for time) |
 
 CI is `.ci/run`.
 
@@ -139,13 +151,19 @@ CI is `.ci/run`.
     layout/    the column slice in Magic Tcl (cell8t precharge write_driver sense_amp, assembled by
                column.tcl), kitrules.py (LU.b and wide-line spacing), plot_layout.py
     benches/   ngspice decks (the whole-macro ones written by gen_macro.py), cell_margins.py,
-               crossings_doc.py
-    model/     product Python: margins.py (butterfly and write-trip extraction)
+               model_agree.py, bist_sim.py, bist_reset.py, crossings_doc.py, butterfly_doc.py
+    model/     product Python: margins.py (butterfly and write-trip extraction), swing.py (bitline
+               swing at sense enable), ber.py (read bit-error rate), leakage.py (retention leakage
+               against temperature), macro.py (the macro at its pins, for the controller's bench),
+               records.py (the model's records)
+    rtl/       march_bist.sv, the march C- self-test controller
+    flow/      the controller through the kit's stock OpenROAD flow (run.sh, config.mk, SDC)
     tests/     pytest tests; cases/ (inputs the project writes), faults/ (deliberate test bugs)
     signoff/   westandby.toml and column.toml, with the locked westandby.limits.toml and
                column.limits.toml; pending
-    doc/       design_review.rst (the review table), failures.md, cell.md, column.md, control.md,
-               rowdec.md, ioff.md, crossings.md, img/ (the slice's picture), runs/ (recorded runs)
+    doc/       datasheet.md, design_review.rst (the review table), failures.md, cell.md, column.md,
+               control.md, rowdec.md, model.md, bist.md, ioff.md, crossings.md, img/ (plots and the
+               slice's picture), runs/ (recorded runs and the CSV files behind the plots)
 
 The column slice is drawn and every whole-macro bench simulates its capacitance extraction; the
 other blocks are simulated from their schematics with junction areas and estimated wire loads.

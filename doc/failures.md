@@ -255,3 +255,14 @@ The first design above was replaced: its isolated pair gates floated through the
   header's turn-on, naming the bench's CLK buffer node, as the first cut's F1 stop did. The same
   bench completes at ss with wcs passives (CI) and at sf, fs and ff_rwcs. Cause not found; not
   mended (signoff/pending: crossings).
+
+## march C- controller and its flow
+
+- **Yosys rejected the first RTL**: its parser stopped with a syntax error on a struct-typed
+  function argument and on `return`. Fix: the march position is a flat 9-bit vector and each
+  function assigns to its own name.
+- **The clock tree's root broke the fanout limit**: with CTS_BUF_DISTANCE = 100 the root drove
+  16 leaf buffers against Liberty's limit of 8. Fix: 50 um, with CTS_CLUSTER_SIZE = 8.
+- **Routing took 194 s on the platform's tracks**, which miss the cells' grid. Fix: tracks of
+  0.48 and 0.42 um on Metal1 to Metal5 and a layer adjustment of 0.3 (flow/make_tracks.tcl,
+  flow/fastroute.tcl): the flow takes about 100 s.

@@ -1,0 +1,157 @@
+# westandby-sram datasheet
+
+westandby-sram is a 16-word by 16-bit synchronous SRAM macro with a retention mode, built in the
+low-voltage MOS of IHP SG13G2. It runs from one supply VDD of 0.95 to 1.32 V. The SPEED pin selects
+FAST (1.08 to 1.32 V, 100 MHz) or LOW (0.95 to 1.05 V, 25 MHz), and the RET pin holds the data at
+low leakage while the periphery is switched off. Each row holds one word, so there is no column
+multiplexer and no cell is ever half-selected.
+
+Every figure below names the run that made it and says whether it comes from the model, the
+schematic or the extracted slice. "Extracted" means that the column slice (sixteen cells,
+precharge, write driver, sense amplifier and Q stage) was simulated from its capacitance
+extraction, with the other blocks on their schematics. "CI" means the `.ci/run` of commit d6f4e9d
+on a clean clone, whose circuits are the ones described here.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| VDD, VSS | supply | 0.95-1.32 V; the only supply |
+| CLK | input | a rising edge samples EN, WE, A, D and SPEED and starts one self-timed access |
+| EN | input | 1 starts an access at the CLK rise |
+| WE | input | 1 = write, 0 = read |
+| A[3:0] | input | word address |
+| D[15:0] | input | write data |
+| Q[15:0] | output | read data, valid t_access after the CLK rise, held until the next read |
+| SPEED | input | 1 = FAST, 0 = LOW; set LOW before VDD falls below 1.08 V |
+| RET | input | 1 = retention; asynchronous; must be 1 while VDD ramps up |
+
+## Operation
+
+**Read.** The CLK rise latches the inputs. The addressed row's read wordline WL1 and a dummy
+wordline rise together. The cell pulls its read bitline BLL down if it holds 0, while the dummy
+bitline DBL falls by a fixed step dV_ref. A delay chain with one tap a mode, built from replicas
+of the cell's read stack, fires the single-ended StrongARM sense amplifiers, which compare BLL with
+DBL. Q changes t_access after the CLK rise and holds the word until the next read. A write leaves
+Q unchanged.
+
+**Write.** Both wordlines of the row rise, and the write drivers force BLL to D and BLR to its
+complement. The wordline pulse is self-timed and ends within the high phase of CLK.
+
+**Retention.** RET rising enters retention once a running access has ended. Isolation clamps the
+controls, the header switches the periphery supply VDDP off, every BLL is held at VDD and every
+BLR at a bias near VDD/2 from a resistor divider and a source follower. Q is forced to 0 in
+retention. RET falling switches the header back on with a limited inrush current. The first access
+may start t_wake after RET falls. Q is undefined after waking until the first read.
+
+## Timing
+
+Conditions: the benches drive every input through kit buffers with 0.1 ns edges and change EN,
+WE, A and D at the CLK fall before the sampling edge. Q drives one kit input.
+
+| parameter | FAST | LOW | condition | source |
+|---|---|---|---|---|
+| clock period, minimum | 10 ns | 40 ns | the modes' rated frequencies | benches |
+| CLK high time | 5 ns | 20 ns | every access ends within it | benches |
+| setup of EN, WE, A, D to CLK rise, as driven | 5 ns | 20 ns | half a period | benches |
+| hold of EN, WE, A, D after CLK rise, as driven | 5 ns | 20 ns | half a period | benches |
+| read access t_access, CLK to Q, maximum | 3.457 ns | 9.119 ns | ss, 1.08 V (FAST) or 0.95 V (LOW), 0 C | extracted, CI |
+| read access t_access at 85 C | 3.387 ns | 8.291 ns | ss, same supplies | extracted, CI |
+| read access t_access, typical | 2.00 ns | - | tt, 1.2 V, 27 C | extracted, `make step-check` |
+| t_wake, RET fall to first access | 150 ns | 150 ns | datasheet value used by every bench | - |
+| wake, measured (VDDP within 5% and isolation released) | 45.9 / 65.1 / 40.4 ns | 100.2 ns at ss 0.95 V 85 C | tt 1.2 V 27 C / ss 1.08 V 0 C / ff 1.32 V 85 C | extracted, CI (FAST); schematic, doc/control.md (LOW) |
+| inrush while waking, peak | 1.40 / 0.91 / 1.63 mA | 0.43-0.95 mA | same corners | extracted, CI; schematic (LOW) |
+
+The read access at ss 1.08 V 0 C splits as follows along the read of Q0 (extracted, development
+probe of macro_access_fast): CLK to the latch pulse 0.32 ns, pulse to busy 0.66 ns, busy to ACT
+0.59 ns, ACT to WL1 0.42 ns, dummy wordline to sense enable 0.62 ns, sense enable to the
+amplifier's output 0.71 ns, output to Q 0.09 ns.
+
+**RET against CLK.** RET may change at any time. A write whose CLK edge comes shortly before RET
+rises does not start, and the word keeps its old data; one whose edge comes earlier completes,
+and its data holds through retention. The sweep of RET from 0.3 ns before to 2 ns after a write's
+CLK rise, in eight steps (`make ret-edge`, doc/runs/ret_edge.txt, extracted), gave one of these
+two outcomes at every step and corner. The boundary lies between 0 and 0.3 ns at ff 1.32 V 85 C,
+between 0.35 and 0.4 ns at tt 1.2 V 27 C and between 0.5 and 1 ns at ss 1.08 V 0 C.
+
+## Supply current and power
+
+| parameter | value | condition | source |
+|---|---|---|---|
+| retention leakage, maximum | 0.938 uA | ff, 1.32 V, 85 C, cells in the leakier state | extracted, CI (macro_ret) |
+| its split | columns 0.578, BLR bias 0.152, reference column 0.128, sequencer 0.055, header 0.025 uA | same | extracted, CI |
+| retention leakage, typical | 0.0999 uA | tt, 1.2 V, 27 C | extracted, CI |
+| retention leakage, slow | 0.0534 uA | ss, 1.08 V, 0 C | extracted, CI |
+| active power, FAST | 446.1 uW | alternating reads and writes, 100 MHz, tt 1.2 V 27 C | extracted, CI (macro_power) |
+
+![Retention leakage against temperature](img/leak_vs_temp.png)
+
+The curve is the model's (doc/model.md): each always-on block simulated at five temperatures
+with VDDP at 0 V and summed, an upper bound of the macro's figure (make model-records, doc/runs/
+leak_blocks.csv). The markers are macro_ret's whole-macro figures on the extracted slice in CI.
+
+| temperature | 0 C | 27 C | 45 C | 65 C | 85 C |
+|---|---|---|---|---|---|
+| ff 1.32 V, model (uA) | 0.270 | 0.358 | 0.458 | 0.645 | 0.977 |
+| tt 1.2 V, model (uA) | 0.099 | 0.116 | 0.133 | 0.164 | 0.220 |
+| ss 1.08 V, model (uA) | 0.055 | 0.061 | 0.065 | 0.072 | 0.081 |
+
+## BLR bias
+
+| parameter | tt 1.2 V 27 C | ss 1.08 V 0 C | ff 1.32 V 85 C | source |
+|---|---|---|---|---|
+| divider current | 67.3 nA | 41.6 nA | 122.6 nA | schematic, CI (blr_bias) |
+| whole block's current | 86.0 nA | 52.2 nA | 152.0 nA | schematic, CI |
+| BLR_BIAS / VDD | 0.555 | 0.509 | 0.609 | schematic, CI |
+| settling after the VDD ramp (1 mV/us) | 5.3 us | 7.2 us | 3.6 us | schematic, CI |
+
+The divider is ten rhigh segments of 0.5 x 58.6 um, 293 um2 of resistor body in all (schematic
+sizes; the block is not drawn).
+
+## Cell margins and sensing
+
+| parameter | value | condition | source |
+|---|---|---|---|
+| read SNM, worst of 40 mismatch samples | 186.0 mV | tt, 0.95 V, 27 C | cell schematic, CI (cell_margins) |
+| read SNM, no mismatch | 220.2 mV | tt, 0.95 V, 27 C | cell schematic, `make butterfly` |
+| write margin, worst of 40 | 266.1 mV | tt, 0.95 V, 27 C | cell schematic, CI |
+| read disturbance, rise of the node holding 0 | 137.9 mV | ff, 1.32 V, 85 C (worst corner) | extracted, CI (column_read) |
+| sense amplifier offset, sigma of 40 | 7.78 / 6.36 / 11.22 mV | tt / ss / ff | amplifier schematic, CI (sa_offset) |
+| dV_ref at sense enable | 70.7-129.8 mV | ss 0.95 V to ff 1.32 V | extracted, CI (column_read) |
+| reads right under mismatch (cell, amplifier, dummy bitline and tap sampled together) | 40 of 40 in each mode | ss, FAST 1.08 V and LOW 0.95 V, 0 C | extracted, CI (read_mc) |
+
+![Read butterfly of cell8t](img/butterfly.png)
+
+The butterfly (doc/runs/butterfly_tt_0v95.csv, `make butterfly`) is taken with WL1 high and BLL
+at VDD, so the read stack loads the node holding 0. Its lobes differ because only that side
+carries the read load.
+
+### Swing at sense enable and bit-error rate
+
+The model (doc/model.md) gives the BLL swing at sense enable reading 0 within 6.1% of the extracted
+slice at every corner in FAST and within 0.4% in LOW, where the bitline empties before the tap
+ends. From the swing and its spread, dV_ref, the kick imbalance and the amplifier's offset it
+gives the bit-error rate of one read (`make model-records`, doc/runs/ber_points.csv):
+
+| mode | binding corner | margin reading 0 / 1 | bit-error rate | source |
+|---|---|---|---|---|
+| FAST | ss, 1.08 V, 0 C | 254 / 100 mV | 4e-17 (reading 0) | model |
+| LOW | ff, 1.05 V, 85 C | 872 / 99 mV | 2.5e-28 (reading 1) | model |
+
+![BLL swing at SAE against supply](img/swing_vs_vdd.png)
+
+## Area
+
+| item | value | source |
+|---|---|---|
+| column slice (16 cells, precharge, write driver, sense amplifier, Q stage) | 4.8 x 105.39 um, 505.9 um2 | layout/column.tcl |
+| cell8t | 4.8 x 2.54 um, 12.2 um2 | layout/cell8t.tcl |
+
+![The column slice, turned on its side](img/column_layout.png)
+
+## Conditions of the figures
+
+The corners are the kit's MOS corners with the supply and temperature that bind each row: tt at
+1.2 V and 27 C, ss at 1.08 V (FAST) or 0.95 V (LOW) and 0 C unless a temperature is given, ff at
+1.32 V (FAST) or 1.05 V (LOW) and 85 C. Figures not listed here, with the rows still open, are in
+signoff/pending.

@@ -30,7 +30,6 @@ missing or garbled, or when a cell does not hold its starting state.
 """
 
 import os
-import re
 import subprocess
 import sys
 
@@ -39,6 +38,7 @@ if ROOT not in sys.path:
     sys.path.insert(0, ROOT)
 
 from model import margins  # noqa: E402
+from spicebench import BenchError, env, run_ngspice, subckt_block, write_spiceinit  # noqa: E402
 
 PORTS = ["BLL", "BLR", "WL1", "WL2", "VDD", "VSS"]
 RAMP_START, RAMP_END, T_WL = 50e-9, 1050e-9, 10e-9
@@ -86,48 +86,6 @@ wrdata write.txt v(wwl) v(w0bll) v(xw0.q) v(xw0.qb) v(w1blr) v(xw1.q) v(xw1.qb)
 .end
 """
 
-# ngspice keeps going after many faults; these in its log void the run.
-LOG_ERRORS = re.compile(
-    r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|non-existent node|"
-    r"unknown (model|subckt)|could not find|no such vector|singular matrix|"
-    r"gmin stepping failed|source stepping failed",
-    re.IGNORECASE | re.MULTILINE)
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"${name} is not set (this bench runs under signoff)")
-    return value
-
-
-def subckt_block(text, name):
-    """The .subckt NAME ... .ends block of a netlist, '+' continuations joined, as lines."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.rstrip())
-    block, inside = [], False
-    for ln in lines:
-        tok = ln.split()
-        if not tok:
-            continue
-        if tok[0].lower() == ".subckt" and len(tok) > 1 and tok[1].lower() == name:
-            inside = True
-            block = [ln]
-        elif inside:
-            block.append(ln)
-            if tok[0].lower() == ".ends":
-                return block
-    raise BenchError(f"no complete .subckt {name} in the netlist")
-
-
 def open_loop(block):
     """cell8t_open: the cell with the gates on Q and on QB brought out as QI and QBI."""
     head = block[0].split()
@@ -156,33 +114,6 @@ def open_loop(block):
     return "\n".join(out)
 
 
-def write_spiceinit(workdir):
-    osdi = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech",
-                        "ngspice", "osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    for lib in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
-        path = os.path.join(osdi, lib)
-        if not os.path.isfile(path):
-            raise BenchError(f"kit model library missing: {path}")
-        lines.append(f"osdi {path}")
-    with open(os.path.join(workdir, ".spiceinit"), "w") as fh:
-        fh.write("\n".join(lines) + "\n")
-
-
-def run_ngspice(workdir, deck):
-    log = os.path.join(workdir, "margins.log")
-    with open(log, "w") as fh:
-        proc = subprocess.run(["ngspice", "-b", deck], cwd=workdir, stdout=fh,
-                              stderr=subprocess.STDOUT, timeout=600)
-    text = open(log, errors="replace").read()
-    if proc.returncode != 0:
-        raise BenchError(f"ngspice exited {proc.returncode}; see {log}")
-    bad = LOG_ERRORS.search(text)
-    if bad:
-        line = text[text.rfind("\n", 0, bad.start()) + 1:text.find("\n", bad.end())]
-        raise BenchError(f"ngspice reported: {line.strip()!r}; see {log}")
-
-
 def window(t, lo, hi, *cols):
     sel = (t >= lo) & (t <= hi)
     return [c[sel] for c in cols]
@@ -205,7 +136,7 @@ def main():
     for stale in ("butterfly.txt", "write.txt"):
         if os.path.exists(os.path.join(workdir, stale)):
             os.remove(os.path.join(workdir, stale))
-    run_ngspice(workdir, deck)
+    run_ngspice(workdir, deck, os.path.join(workdir, "margins.log"), timeout=600)
 
     # Read SNM.
     bf = margins.read_wrdata(os.path.join(workdir, "butterfly.txt"),

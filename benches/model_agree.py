@@ -14,9 +14,10 @@ if ROOT not in sys.path:
 
 from model import swing as sw  # noqa: E402
 from model.margins import MarginDataError, read_wrdata  # noqa: E402
+from spicebench import (KIT, BenchError, env, run_ngspice, subckt_block,  # noqa: E402
+                        write_spiceinit)
 
 TEMPLATES = os.path.join(ROOT, "benches", "model_agree")
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 COLUMN_PORTS = 44
 # drawn from BLL for C_BL: about a cell's read current
 I0 = 30e-6
@@ -26,47 +27,6 @@ SAE_NET = "sae"
 # the amplifiers' kick on BLL and DBL is read within this time after SAE, as column_read does
 KICK_WINDOW = 0.3e-9
 MODES = (("fast", "vdd", 1), ("low", "vdd_low", 0))
-
-# ngspice keeps going after many faults; these in its log void the run
-LOG_ERRORS = re.compile(
-    r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|non-existent node|"
-    r"unknown (model|subckt)|could not find|no such vector|singular matrix|"
-    r"gmin stepping failed|source stepping failed|unable to find definition",
-    re.IGNORECASE | re.MULTILINE)
-
-
-class BenchError(RuntimeError):
-    pass
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"${name} is not set (this bench runs under signoff)")
-    return value
-
-
-def subckt_lines(text, name):
-    """The .subckt NAME ... .ends block of a netlist, '+' continuations joined."""
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw.rstrip())
-    block, inside = [], False
-    for line in lines:
-        tokens = line.split()
-        if not tokens:
-            continue
-        if tokens[0].lower() == ".subckt" and len(tokens) > 1 and tokens[1].lower() == name:
-            inside, block = True, [line]
-        elif inside:
-            block.append(line)
-            if tokens[0].lower() == ".ends":
-                return block
-    raise BenchError(f"no complete .subckt {name} in {os.environ.get('SIGNOFF_NETLIST')}")
-
 
 def cell_nodes(block):
     """How the cells' storage nodes are named in the column: flat (extracted) or hierarchical."""
@@ -123,34 +83,9 @@ def fill(template, out, values):
     return out
 
 
-def write_spiceinit(workdir):
-    osdi = os.path.join(KIT, "libs.tech", "ngspice", "osdi")
-    lines = ["set num_threads=1", "set ng_nomodcheck"]
-    for lib in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
-        path = os.path.join(osdi, lib)
-        if not os.path.isfile(path):
-            raise BenchError(f"kit model library missing: {path}")
-        lines.append(f"osdi {path}")
-    with open(os.path.join(workdir, ".spiceinit"), "w") as fh:
-        fh.write("\n".join(lines) + "\n")
-
-
-def run_ngspice(workdir, deck, outputs):
-    for name in outputs:
-        if os.path.exists(os.path.join(workdir, name)):
-            os.remove(os.path.join(workdir, name))
-    log = os.path.splitext(deck)[0] + ".log"
+def run_deck(workdir, deck, outputs):
     start = time.monotonic()
-    with open(log, "w") as fh:
-        proc = subprocess.run(["ngspice", "-b", deck], cwd=workdir, stdout=fh,
-                              stderr=subprocess.STDOUT, timeout=900)
-    text = open(log, errors="replace").read()
-    if proc.returncode != 0:
-        raise BenchError(f"ngspice exited {proc.returncode}; see {log}")
-    bad = LOG_ERRORS.search(text)
-    if bad:
-        line = text[text.rfind("\n", 0, bad.start()) + 1:text.find("\n", bad.end())]
-        raise BenchError(f"ngspice reported: {line.strip()!r}; see {log}")
+    run_ngspice(workdir, deck, os.path.splitext(deck)[0] + ".log", outputs)
     print(f"# {os.path.basename(deck)}: {time.monotonic() - start:.0f} s")
 
 
@@ -188,7 +123,7 @@ def main():
         raise BenchError(f"kit standard cells missing: {stdcells}")
 
     with open(netlist) as fh:
-        column = subckt_lines(fh.read(), "column")
+        column = subckt_block(fh.read(), "column")
     node = cell_nodes(column)
     c_sae = sae_wire(column)
     with open(os.path.join(workdir, "column_bl.spice"), "w") as fh:
@@ -201,7 +136,7 @@ def main():
     deck = fill("blocks.sp", os.path.join(workdir, "blocks.sp"), dict(
         common, I0=I0, T_STOP="12n",
         CELL_IC=cell_ic("xcf", node, "vf") + "\n" + cell_ic("xcl", node, "vl")))
-    run_ngspice(workdir, deck, ["read_current.txt", "blocks.txt"])
+    run_deck(workdir, deck, ["read_current.txt", "blocks.txt"])
     blocks = read_wrdata(os.path.join(workdir, "blocks.txt"),
                          ["dwl_fast", "sae_fast", "bl_fast", "dwl_low", "sae_low", "bl_low"],
                          min_rows=50)
@@ -226,7 +161,7 @@ def main():
                 common, SUPPLY=supply, SPEED=speed, BLL="xcol.bll", CELL0_Q=f"xcol.{node(0, 'q')}",
                 T_STOP=f"{1.8e-9 + 2 * t_tap:.3g}",
                 CELL_IC=cell_ic("xcol", node, "vm", ones=(0,) if reading else ())))
-            run_ngspice(workdir, deck, ["slice.txt"])
+            run_deck(workdir, deck, ["slice.txt"])
             runs[reading] = slice_read(os.path.join(workdir, "slice.txt"), vdd, reading)
         read0, read1 = runs[0], runs[1]
         slice_v = read0["bll"]

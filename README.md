@@ -151,7 +151,8 @@ CI is `.ci/run`.
     layout/    the column slice in Magic Tcl (cell8t precharge write_driver sense_amp, assembled by
                column.tcl), kitrules.py (LU.b and wide-line spacing), plot_layout.py
     benches/   ngspice decks (the whole-macro ones written by gen_macro.py), cell_margins.py,
-               model_agree.py, bist_sim.py, bist_reset.py, crossings_doc.py, butterfly_doc.py
+               model_agree.py, spicebench.py (what the command benches share), bist_sim.py,
+               bist_reset.py, crossings_doc.py, butterfly_doc.py
     model/     product Python: margins.py (butterfly and write-trip extraction), swing.py (bitline
                swing at sense enable), ber.py (read bit-error rate), leakage.py (retention leakage
                against temperature), macro.py (the macro at its pins, for the controller's bench),

@@ -266,3 +266,15 @@ The first design above was replaced: its isolated pair gates floated through the
 - **Routing took 194 s on the platform's tracks**, which miss the cells' grid. Fix: tracks of
   0.48 and 0.42 um on Metal1 to Metal5 and a layer adjustment of 0.3 (flow/make_tracks.tcl,
   flow/fastroute.tcl): the flow takes about 100 s.
+
+## model and its records
+
+- **The offset at ss 0.95 V did not measure** (sa_offset, 40 samples, dev run for the bit-error
+  rate): one sample did not decide within +-100 mV, and the other 39 gave a mean of -12.3 mV
+  against +3.8 to +5.0 mV elsewhere. Cause: the bench reads OUTB 1.1 ns after SAE, FAST's
+  window, and at 0.95 V 0 C the decision takes longer. Fix: OUTB read 3.1 ns after SAE below
+  1.07 V; all 40 samples then decide, sigma 5.89 mV, mean +3.7 mV, hysteresis at most 0.78 mV.
+  The rows in CI, at FAST's supplies, keep 1.1 ns.
+- **The model read 6.7% high in FAST at tt** in its first form, which started BLL at VDD. Cause:
+  the precharge device's gate edge lifts BLL 9-12 mV above VDD as it turns off. Fix: V_pre taken
+  from the C_BL run before its current starts; 4.4%.

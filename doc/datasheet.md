@@ -51,7 +51,7 @@ WE, A and D at the CLK fall before the sampling edge. Q drives one kit input.
 
 | parameter | FAST | LOW | condition | source |
 |---|---|---|---|---|
-| clock period, minimum | 10 ns | 40 ns | the modes' rated frequencies | benches |
+| clock period | 10 ns | 40 ns | the modes' rated frequencies; shorter periods are not simulated | benches |
 | CLK high time | 5 ns | 20 ns | every access ends within it | benches |
 | setup of EN, WE, A, D to CLK rise, as driven | 5 ns | 20 ns | half a period | benches |
 | hold of EN, WE, A, D after CLK rise, as driven | 5 ns | 20 ns | half a period | benches |

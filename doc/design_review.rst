@@ -37,8 +37,8 @@ holds this table.
      - LOW, ss 0.95 V, read 0 with a long tap
      - serious
      - DBL steps a fixed dV_ref by charge sharing from CREF at DWL (refcol)
-     - macro_low and macro_access_low at ss 0.95 V (CI); column_read margins; read_mc LOW
-     - macro_access_low at ss 0.95 V reads right at 0 and 85 C (8.84 / 8.02 ns, CI); macro_low at tt 0.95 V 512 of 512 (dev); read_mc LOW at ss 0.95 V 40 of 40 (worst margins 78.2 mV reading 1, 998.4 mV reading 0, CI); dV_ref at SAE is below the planned 80 mV in LOW (V2)
+     - macro_access_low at ss 0.95 V (CI); macro_low at every corner (dev, outside CI); column_read margins; read_mc LOW
+     - macro_access_low at ss 0.95 V reads right at 0 and 85 C (8.84 / 8.02 ns, CI); macro_low on the extracted column 512 of 512 at tt, ss and ff, each at 0.95 and 1.05 V (dev, outside CI); read_mc LOW at ss 0.95 V 40 of 40 (worst margins 78.2 mV reading 1, 998.4 mV reading 0, CI); dV_ref at SAE is below the planned 80 mV in LOW (V2)
    * - R3
      - Write-driver gates and Q not isolated in RET
      - macro_ret at ff 1.32 V 85 C with VDDP floating
@@ -93,8 +93,8 @@ holds this table.
      - a macro that loses every stored 1 scores 256 of 256
      - serious
      - macro_ret holds all zeros (leakage), then the checkerboard and its inverse, each read back with the first read t_wake after RET falls; bits_ok is the worst pass
-     - macro_ret at every corner (CI), row ret_hold
-     - macro_ret (zeros, CI): 256 of 256 at tt and ss, ff 256 of 256; macro_ret_data is kept out of CI for time: at tt the run had not finished when this was written; the ss and ff runs were stopped to free the machine
+     - macro_ret at every corner (CI), row ret_hold; macro_ret_data (`make ret-data`) at tt, ss and ff, outside CI
+     - macro_ret (zeros, CI): 256 of 256 at tt, ss and ff; macro_ret_data on the extracted column (dev): the checkerboard and its inverse each read back 256 of 256 at tt, ss and ff; kept out of CI for time (signoff/pending: ret_data)
    * - C2
      - RET rising close to a CLK edge
      - RET rises within a latch delay of a write's CLK rise
@@ -150,7 +150,7 @@ holds this table.
      - serious
      - KLU; start-up cut from 550 to 300 ns (t_wake 150 ns); the retention data passes in macro_ret; a lighter FAST tap
      - .ci/run prints its wall time; README table of bench times
-     - missed: the macro benches took 105 min in the check run beside three to five other runs; a FAST march takes 74-80 min beside 11 other runs; macro_low and macro_ret_data are out of CI (signoff/pending: func_low, ret_data, ci_time)
+     - missed: CI takes 51.3 min (clean clone of f215e51) only because macro_low and macro_ret_data are out of it; a FAST march takes 31-36 min in CI and a LOW march 36-41 min beside other runs, so the nineteen long runs would need three rounds (signoff/pending: func_low, ret_data, ci_time)
    * - F6
      - Retention data and RET against CLK untested
      - macro_ret stored only zeros; no bench moved RET across a write's CLK edge

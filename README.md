@@ -40,17 +40,19 @@ blocks are simulated from their schematics with junction areas and estimated wir
 prints such mixed runs as "on the schematic". Unmet and unbuilt items are in signoff/pending, and
 every review finding with its test and result in doc/design_review.rst.
 
-Figures from `.ci/run` on a clean clone of commit d6f4e9d (HOME unset), the extracted column in
-every bench, unless the run column names another; the run of b3a38ef before it, with the same
-circuits, gave the same figures where it completed. "dev" marks a `signoff sim` run of the same bench.
+Figures from `.ci/run` on a clean clone of commit f215e51 (HOME unset), the extracted column in
+every bench, unless the run column names another; the runs of d6f4e9d and b3a38ef before it, with
+the same circuits, gave the same figures where they completed. "dev" marks a `signoff sim` run of
+the same bench.
 
 | row | limit | figure | run |
 |---|---|---|---|
 | func_tt: march, FAST, tt, 1.08 / 1.32 V | 512 of 512 bits | 512 and 512 | CI, macro_fast |
 | func_fast: march, FAST, every corner | 512 bits | 512 at tt, ss and ff, each at 1.08 and 1.32 V; Q held through the writes (q_hold) 256 of 256 in all six | CI, macro_fast |
-| func_low: march, LOW, 0.95-1.05 V | 512 bits | not run on the extracted slice (kept out of CI for time); 512 at tt 0.95 V on the schematic (dev, an earlier design) | - |
+| func_low: march, LOW, 0.95-1.05 V | 512 bits | 512 at tt, ss and ff, each at 0.95 and 1.05 V; Q held 256 of 256 in all six; kept out of CI for time (signoff/pending) | dev, macro_low |
 | func_low_0v9 (stretch), tt 0.9 V | 512 bits | not run | - |
 | ret_hold: zeros through retention | 256 bits | 256 at tt, ss and ff | CI, macro_ret |
+| ret_data (a bench outside CI, signoff/pending): the checkerboard and its inverse through retention | 256 bits each | 256 and 256 at tt, ss and ff | dev, macro_ret_data |
 | t_access_fast, ss 1.08 V, 0 / 85 C | 3.5 ns | 3.457 / 3.387 ns | CI, macro_access_fast |
 | t_access_low, ss 0.95 V, 0 / 85 C | 12 ns | 9.119 / 8.291 ns | CI, macro_access_low |
 | rsnm: read SNM, worst of 40, tt 0.95 V | 70 mV | 186.0 mV (cell schematic) | CI, cell_margins |
@@ -92,21 +94,25 @@ macro_access_fast at tt with trtol and the largest step halved on the extracted 
 
 | bench (runs in CI) | simulated | wall time in CI | run |
 |---|---|---|---|
-| macro_fast (6) | 0.3 us start, 64 accesses | about 37-40 min each | CI of b3a38ef and d6f4e9d |
-| macro_ret (3) | 0.3 us start, 32 accesses, 0.4 ms in RET | up to 57 min (ff) | CI of d6f4e9d |
+| macro_fast (6) | 0.3 us start, 64 accesses | 31-36 min each | CI of f215e51 |
+| macro_ret (3) | 0.3 us start, 32 accesses, 0.4 ms in RET | 25-27 min (tt, ss), 48 min (ff) | CI of f215e51 |
 | macro_access_fast (2), macro_access_low (2), macro_power (1), wake (3) | 0.3-0.7 us | 5-10 min each | CI of b3a38ef |
+| model_agree (3, and 3 more under the planted fault) | block runs and four slice reads | 67-102 s each | CI of f215e51, dev |
+| bist_flow | the OpenROAD flow and two timing runs | 103 s | CI of f215e51 |
 | macro_access_fast alone at tt, one thread | 0.3 us start, 8 accesses | 6.6 min | make step-check |
-| macro_low (not in CI) | 0.3 us start, 64 accesses at 25 MHz | 88 min at tt 0.95 V beside 11 other runs (schematic, earlier design) | dev |
-| macro_ret_data (not in CI) | 64 accesses, two RET holds | not completed | - |
+| macro_low (not in CI) | 0.3 us start, 64 accesses at 25 MHz | 36-41 min each, beside 8 to 10 other runs | dev, `make low` and the same bench at tt, ss and ff |
+| macro_ret_data (not in CI) | 64 accesses, two RET holds of 20 us | 39 min at ff beside 8 other runs | dev, `make ret-data` |
 
-CI's wall time on a clean clone of d6f4e9d with HOME unset: 3504 s (58.4 min), 346 CPU-minutes,
-with two development runs (the crossings) beside it on the 8-core machine; b3a38ef took 3406 s. That is inside the 60 min
-budget only because the LOW march (seven runs) and the retention data passes (three) stay out of
-CI (signoff/pending: func_low, ret_data, ci_time); with them CI would take about twice as long.
-Device evaluation is about 90% of every run. The step control was tried looser three ways and
-recorded (doc/failures.md): a larger trtol and a tenfold chgtol both broke the runs or their
-reads. The levers left are fewer periphery devices (36 in each write driver, 440 in the 22 kit
-latches) and fewer events per access.
+CI's wall time on a clean clone of f215e51 with HOME unset: 3080 s (51.3 min) on the 8-core
+machine, with three development runs beside it at the lowest priority; d6f4e9d took 3504 s with
+the crossings beside it. CPU time was not measured. The longest run is macro_ret at ff, which
+ends 48 min into the sign-off. That is inside the 60 min budget only because the LOW march (seven
+runs) and the retention data passes (three) stay out of CI (signoff/pending: func_low, ret_data,
+ci_time). A LOW march costs about as much as a FAST one, and the nineteen long runs would need at
+least three rounds of 31-48 min on eight cores. Device evaluation is about 90% of every run. The
+step control was tried looser three ways and recorded (doc/failures.md): a larger trtol and a
+tenfold chgtol both broke the runs or their reads. The levers left are fewer periphery devices
+(36 in each write driver, 440 in the 22 kit latches) and fewer events per access.
 
 ## Commands
 

@@ -9,8 +9,9 @@ multiplexer and no cell is ever half-selected.
 Every figure below names the run that made it and says whether it comes from the model, the
 schematic or the extracted slice. "Extracted" means that the column slice (sixteen cells,
 precharge, write driver, sense amplifier and Q stage) was simulated from its capacitance
-extraction, with the other blocks on their schematics. "CI" means the `.ci/run` of commit d6f4e9d
-on a clean clone, whose circuits are the ones described here.
+extraction, with the other blocks on their schematics. "CI" means the `.ci/run` of commit f215e51
+on a clean clone, whose circuits are the ones described here (the run of d6f4e9d gave the same
+figures).
 
 ## Pins
 
@@ -43,6 +44,16 @@ controls, the header switches the periphery supply VDDP off, every BLL is held a
 BLR at a bias near VDD/2 from a resistor divider and a source follower. Q is forced to 0 in
 retention. RET falling switches the header back on with a limited inrush current. The first access
 may start t_wake after RET falls. Q is undefined after waking until the first read.
+
+## Function
+
+| test | result | condition | source |
+|---|---|---|---|
+| march over the checkerboard and its inverse, FAST (512 bits read) | 512 of 512; Q held through the writes 256 of 256 | tt, ss and ff, each at 1.08 and 1.32 V | extracted, CI (macro_fast) |
+| the same march, LOW | 512 of 512; Q held 256 of 256 | tt, ss and ff, each at 0.95 and 1.05 V | extracted, development runs (`make low` and the same bench at every corner); not in CI for time |
+| zeros held through 0.4 ms of retention | 256 of 256 | tt, ss and ff | extracted, CI (macro_ret) |
+| checkerboard and inverse held through 20 us of retention, first read t_wake after RET falls | 256 of 256 in each pass | tt, ss and ff | extracted, development runs (`make ret-data`); not in CI for time |
+| write and read right after waking, 150 ns after RET falls | right | tt, ss and ff | extracted, CI (wake) |
 
 ## Timing
 

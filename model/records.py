@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""The model's records: retention leakage against temperature by block (benches/leak_blocks.sp
-through model/leakage.py) and the read bit-error rate against margin (model/ber.py), as CSV files
-in doc/runs/ and plots in doc/img/. Block runs go to build/leak/CORNER_T/.
+"""The model's records, as CSV files in doc/runs/ and plots in doc/img/: retention leakage against
+temperature by block (benches/leak_blocks.sp through model/leakage.py, block runs in
+build/leak/CORNER_T/), the read bit-error rate at each corner's operating point and against margin
+(model/ber.py), and the bitline swing at SAE against supply. The last two read the runs that
+`make model-records` leaves in build/records/.
 """
 
 import argparse
@@ -470,7 +472,7 @@ def swing_records(runs):
 
 
 def main():
-    parser = argparse.ArgumentParser(description="the model's records: leakage and bit-error rate")
+    parser = argparse.ArgumentParser(description="the model's records: leakage, bit-error rate and swing")
     sub = parser.add_subparsers(dest="what", required=True)
     leak = sub.add_parser("leak",
                           help="block runs, leak_blocks.csv, leak_fit.csv, leak_vs_temp.png")

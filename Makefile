@@ -9,6 +9,11 @@ LEAVES := $(patsubst design/%.sch,%,$(wildcard design/*.sch))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 PYTHON ?= python3
 
+# The head of a development configuration (make low, ret-data, step-check, ret-edge, crossings,
+# model-records): the locked limits and the macro's library and [spice] lines, to which each
+# target adds its own benches.
+DEV_CONFIG_HEAD = echo 'include = "$(CURDIR)/signoff/westandby.limits.toml"'; sed -n '/^\[library\]/,/^options/p' signoff/westandby.toml
+
 .PHONY: all netlists layout kitrules benches test tt signoff clean
 all: netlists layout
 
@@ -148,7 +153,7 @@ EXTRA := build/extra
 .PHONY: low ret-data
 $(EXTRA)/extra.toml: signoff/westandby.toml
 	@mkdir -p $(EXTRA)
-	@{ echo 'include = "$(CURDIR)/signoff/westandby.limits.toml"'; sed -n '/^\[library\]/,/^options/p' signoff/westandby.toml; \
+	@{ $(DEV_CONFIG_HEAD); \
 	   printf '[[bench]]\nname = "macro_low"\ndeck = "benches/macro_low.sp"\nminutes = 150\n'; \
 	   printf '[[bench]]\nname = "macro_ret_data"\ndeck = "benches/macro_ret_data.sp"\nminutes = 150\n'; } > $@
 
@@ -166,7 +171,7 @@ STEP := build/step
 .PHONY: step-check step-check-report
 step-check: netlists layout
 	@rm -rf $(STEP) && mkdir -p $(STEP)
-	@{ echo 'include = "$(CURDIR)/signoff/westandby.limits.toml"'; sed -n '/^\[library\]/,/^options/p' signoff/westandby.toml; } > $(STEP)/step.toml
+	@{ $(DEV_CONFIG_HEAD); } > $(STEP)/step.toml
 	@for b in $(STEP_BENCHES); do \
 	  sed -e 's/^\(\.options method=trap klu\) trtol=1$$/\1 trtol=0.5/' \
 	      -e 's/^tran 0.5000n \([0-9.]*n\) 0 0.5000n$$/tran 0.2500n \1 0 0.2500n/' benches/$$b.sp > $(STEP)/$${b}_tight.sp; \
@@ -196,7 +201,7 @@ RET_EDGE_CORNERS ?= tt,ss,ff
 .PHONY: ret-edge ret-edge-report
 ret-edge: netlists layout
 	@rm -rf build/ret_edge && mkdir -p build/ret_edge
-	@{ echo 'include = "$(CURDIR)/signoff/westandby.limits.toml"'; sed -n '/^\[library\]/,/^options/p' signoff/westandby.toml; \
+	@{ $(DEV_CONFIG_HEAD); \
 	   printf '[[bench]]\nname = "ret_edge"\ndeck = "benches/ret_edge.sp"\nminutes = 60\n'; } > build/ret_edge/edge.toml
 	-signoff sim build/ret_edge/edge.toml ret_edge --corner $(RET_EDGE_CORNERS) --at tret=$(RET_EDGE_STEPS) -j 3 --out build/ret_edge/out > build/ret_edge/sim.txt 2>&1
 	$(MAKE) ret-edge-report
@@ -220,7 +225,7 @@ CROSS_J ?= 4
 .PHONY: crossings crossings-report
 $(CROSS)/cross.toml: signoff/westandby.toml
 	@mkdir -p $(CROSS)
-	@{ echo 'include = "$(CURDIR)/signoff/westandby.limits.toml"'; sed -n '/^\[library\]/,/^options/p' signoff/westandby.toml; \
+	@{ $(DEV_CONFIG_HEAD); \
 	   for p in sf fs; do printf '[[corner]]\nname = "%s"\nprocess = "%s"\nvdd = 1.08\ntemp = 0\nparams = {vdd_low = 0.95}\n' $$p $$p; done; \
 	   printf '[[corner]]\nname = "ss_rbcs"\nprocess = "ss"\nres = "bcs"\ncap = "bcs"\nvdd = 1.08\ntemp = 0\nparams = {vdd_low = 0.95}\n'; \
 	   printf '[[corner]]\nname = "ff_rwcs"\nprocess = "ff"\nres = "wcs"\ncap = "wcs"\nvdd = 1.32\ntemp = 85\nparams = {vdd_low = 1.05}\n'; \
@@ -266,7 +271,7 @@ RECORDS := build/records
 .PHONY: model-records
 model-records: netlists layout
 	@rm -rf $(RECORDS) && mkdir -p $(RECORDS)
-	@{ echo 'include = "$(CURDIR)/signoff/westandby.limits.toml"'; sed -n '/^\[library\]/,/^options/p' signoff/westandby.toml; \
+	@{ $(DEV_CONFIG_HEAD); \
 	   printf '[[bench]]\nname = "cell_iread"\ndeck = "benches/cell_iread.sp"\n'; \
 	   printf '[[bench]]\nname = "sa_offset"\ndeck = "benches/sa_offset.sp"\n'; } > $(RECORDS)/records.toml
 	signoff sim signoff/westandby.toml model_agree --corner tt,ss,ff -j 3 --out $(RECORDS)/agree

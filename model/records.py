@@ -280,8 +280,8 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$", re.M)
 
 
 def figures(path):
-    """{name: value} of the 'name = number' lines in a run's log (the last of a repeated name is
-    kept, but swing_err_pct, printed once a mode, is left out)."""
+    """{name: value} of the 'name = number' lines in a run's log; of a repeated name the last is
+    kept (model_agree prints swing_err_pct once a mode, which the records do not use)."""
     if not os.path.isfile(path):
         fail(f"run log missing: {path}")
     with open(path, errors="replace") as fh:

@@ -266,10 +266,13 @@ butterfly: netlists
 # The model's records, outside CI (doc/runs/, doc/img/): model_agree at tt, ss and ff and over each
 # mode's supply at tt; the cell's read current and the amplifier's offset, 40 samples at each
 # corner's FAST and LOW supply; then the leakage curve by block (benches/leak_blocks.sp on the
-# extracted column that the first run leaves), the bit-error rates and the swing plot.
+# extracted column that the first run leaves), the bit-error rates and the swing plot. The leakage
+# plot's markers are macro_ret's figures, read from MACRO_RET_RUN (what `make signoff` leaves).
 RECORDS := build/records
+MACRO_RET_RUN ?= build/signoff/westandby/spec/macro_ret
 .PHONY: model-records
 model-records: netlists layout
+	@test -d $(MACRO_RET_RUN) || { echo "no macro_ret run in $(MACRO_RET_RUN) (make signoff, or set MACRO_RET_RUN)"; exit 1; }
 	@rm -rf $(RECORDS) && mkdir -p $(RECORDS)
 	@{ $(DEV_CONFIG_HEAD); \
 	   printf '[[bench]]\nname = "cell_iread"\ndeck = "benches/cell_iread.sp"\n'; \
@@ -283,6 +286,7 @@ model-records: netlists layout
 	signoff sim $(RECORDS)/records.toml sa_offset --corner tt --at vdd=1.2,1.0 --samples 40 -j 3 --out $(RECORDS)/offset_tt
 	signoff sim $(RECORDS)/records.toml sa_offset --corner ss --at vdd=1.08,0.95 --samples 40 -j 3 --out $(RECORDS)/offset_ss
 	signoff sim $(RECORDS)/records.toml sa_offset --corner ff --at vdd=1.32,1.05 --samples 40 -j 3 --out $(RECORDS)/offset_ff
-	$(PYTHON) model/records.py leak --column extracted --extracted $(RECORDS)/agree/netlists/column.spice --jobs 3
+	$(PYTHON) model/records.py leak --column extracted --extracted $(RECORDS)/agree/netlists/column.spice \
+	  --macro-ret $(MACRO_RET_RUN) --jobs 3
 	$(PYTHON) model/records.py ber
 	$(PYTHON) model/records.py swing

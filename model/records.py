@@ -3,10 +3,12 @@
 temperature by block (benches/leak_blocks.sp through model/leakage.py, block runs in
 build/leak/CORNER_T/), the read bit-error rate at each corner's operating point and against margin
 (model/ber.py), and the bitline swing at SAE against supply. The last two read the runs that
-`make model-records` leaves in build/records/.
+`make model-records` leaves in build/records/. The leakage plot's markers are read from a macro_ret
+run folder, and the records stop if it is missing or a figure in it is not read.
 """
 
 import argparse
+import glob
 import math
 import os
 import re
@@ -51,8 +53,9 @@ TEMPS = (0, 27, 45, 65, 85)
 # VDDP lowest and the blocks' sum is an upper bound for the 0.1-0.4 V that VDDP floats at.
 VDDP = 0.0
 
-# macro_ret, extracted slice, CI run: (corner, temperature C, leak_ua)
-MACRO_POINTS = (("ff", 85, 0.938), ("tt", 27, 0.0999), ("ss", 0, 0.0534))
+# the leakage plot's markers come from a macro_ret run: the one that `make signoff` leaves, unless
+# --macro-ret names another
+MACRO_RET = os.path.join(ROOT, "build", "signoff", "westandby", "spec", "macro_ret")
 
 BLOCK_LABELS = {
     "column": "columns (16)",
@@ -65,6 +68,92 @@ BLOCK_LABELS = {
 
 def fail(message):
     sys.exit(f"records.py: {message}")
+
+
+# macro_ret's figures
+
+LEAK_UA = re.compile(r"^\s*leak_ua\b.*$", re.M)
+LEAK_UA_VALUE = re.compile(r"^\s*leak_ua\s*=\s*(\S+)\s*$")
+RUN_TEMP = re.compile(r"^Doing analysis at TEMP = (\S+)", re.M)
+
+
+class MacroRetError(ValueError):
+    """A macro_ret run that is missing, garbled or without its leakage figure."""
+
+
+def macro_ret_log(path):
+    """(temperature in C, leak_ua) from one macro_ret run.log: the temperature ngspice reports and
+    the one leak_ua line, which the bench withholds until VDDP and BLR_BIAS have settled."""
+    if not os.path.isfile(path):
+        raise MacroRetError(f"{path}: macro_ret run log missing")
+    with open(path, errors="replace") as fh:
+        text = fh.read()
+    lines = LEAK_UA.findall(text)
+    if not lines:
+        withheld = " (the bench withheld it: retention current not settled)" \
+            if "leak_ua withheld" in text else ""
+        raise MacroRetError(f"{path}: no leak_ua line{withheld}")
+    if len(lines) > 1:
+        raise MacroRetError(f"{path}: leak_ua printed {len(lines)} times")
+    match = LEAK_UA_VALUE.match(lines[0])
+    try:
+        leak = float(match.group(1)) if match else None
+    except ValueError:
+        leak = None
+    if leak is None or not math.isfinite(leak) or leak <= 0:
+        raise MacroRetError(f"{path}: leak_ua line not read: {lines[0].strip()!r}")
+    temps = RUN_TEMP.findall(text)
+    if not temps:
+        raise MacroRetError(f"{path}: no 'Doing analysis at TEMP' line")
+    try:
+        temp = float(temps[0])
+    except ValueError:
+        raise MacroRetError(f"{path}: temperature not read: {temps[0]!r}") from None
+    return temp, leak
+
+
+def macro_ret_source(path):
+    """Which column a run simulated, from the cells.spice that signoff writes beside run.log."""
+    if not os.path.isfile(path):
+        raise MacroRetError(f"{path}: the run's cells missing")
+    with open(path, errors="replace") as fh:
+        text = fh.read()
+    if re.search(r"^\* column, extracted\b", text, re.M):
+        return "extracted slice"
+    if re.search(r"^\.subckt column\s", text, re.M | re.I):
+        return "column schematic"
+    raise MacroRetError(f"{path}: no column in the run's cells")
+
+
+def macro_ret_points(folder):
+    """[(corner, temperature C, leak_ua)] of every corner of CORNERS in a macro_ret run folder
+    (signoff leaves FOLDER/CORNER/run.log), and the column it simulated."""
+    if not os.path.isdir(folder):
+        raise MacroRetError(f"{folder}: no macro_ret run folder")
+    points, sources = [], set()
+    for corner in CORNERS:
+        run = os.path.join(folder, corner)
+        temp, leak = macro_ret_log(os.path.join(run, "run.log"))
+        sources.add(macro_ret_source(os.path.join(run, "cells.spice")))
+        points.append((corner, temp, leak))
+    if len(sources) > 1:
+        raise MacroRetError(f"{folder}: the corners simulated different columns ({sorted(sources)})")
+    return points, sources.pop()
+
+
+def find_macro_ret(build):
+    """The macro_ret run folder under build/: signoff's own, or else the only one there is."""
+    if os.path.isdir(MACRO_RET):
+        return MACRO_RET
+    found = sorted({os.path.dirname(os.path.dirname(path)) for path in
+                    glob.glob(os.path.join(build, "**", "spec", "macro_ret", "*", "run.log"),
+                              recursive=True)})
+    if not found:
+        raise MacroRetError(f"no macro_ret run under {build} (make signoff, or give --macro-ret)")
+    if len(found) > 1:
+        raise MacroRetError("several macro_ret runs under build/, give one with --macro-ret: "
+                            + ", ".join(os.path.relpath(f, ROOT) for f in found))
+    return found[0]
 
 
 # leakage runs
@@ -180,7 +269,7 @@ def leak_runs(jobs, reuse, choice, extracted):
 # leakage records
 
 
-def leak_records(points, kind, column, wall):
+def leak_records(points, kind, column, wall, macro):
     curves = {c: leakage.block_curves(points[c]) for c in CORNERS}
     fits = {c: leakage.fit_blocks(points[c]) for c in CORNERS}
     source = f"column {kind} ({os.path.relpath(column, ROOT)}), other blocks schematic"
@@ -217,14 +306,15 @@ def leak_records(points, kind, column, wall):
                 fh.write(f"{corner},{name},{leakage.BLOCKS[name][1]},{100 * loo:.2f},"
                          f"{fit.i0:.4e},{fit.t_e:.2f},{100 * fit.residual:.2f}\n")
 
-    plot_leak(curves, points)
+    plot_leak(curves, points, macro)
 
-    print("model against macro_ret (extracted slice, CI run):")
-    for corner, temp, macro in MACRO_POINTS:
+    folder, macro_points, macro_source = macro
+    print(f"model against macro_ret ({os.path.relpath(folder, ROOT)}, {macro_source}):")
+    for corner, temp, leak in macro_points:
         total, split = leakage.macro_leakage(curves[corner], temp)
         parts = " ".join(f"{name} {float(split[name]) * 1e6:.4f}" for name in leakage.BLOCKS)
-        print(f"  {corner} {CORNERS[corner][3]} V {temp} C: model {float(total) * 1e6:.4f} uA "
-              f"({parts}), macro {macro} uA, model/macro {float(total) * 1e6 / macro:.3f}")
+        print(f"  {corner} {CORNERS[corner][3]} V {temp:g} C: model {float(total) * 1e6:.4f} uA "
+              f"({parts}), macro {leak:g} uA, model/macro {float(total) * 1e6 / leak:.3f}")
     for corner in CORNERS:
         loo = max((leakage.leave_one_out(curves[corner][n]), n) for n in leakage.BLOCKS)
         exp = max((fits[corner][n].residual, n) for n in leakage.BLOCKS)
@@ -232,7 +322,7 @@ def leak_records(points, kind, column, wall):
               f"exponential residual {100 * exp[0]:.2f}% ({exp[1]})")
 
 
-def plot_leak(curves, points):
+def plot_leak(curves, points, macro):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -248,10 +338,11 @@ def plot_leak(curves, points):
             sims = [leakage.BLOCKS[name][1] * points[corner][t][name].current * 1e6 for t in TEMPS]
             ax.semilogy(TEMPS, sims, ".", color=colours[name], ms=4)
         ax.semilogy(temps, total * 1e6, color="k", lw=1.8, label="macro (model)")
-        for c, t, value in MACRO_POINTS:
+        _, macro_points, macro_source = macro
+        for c, t, value in macro_points:
             if c == corner:
                 ax.semilogy([t], [value], "D", mfc="none", mec="r", ms=7,
-                            label="extracted slice, CI run")
+                            label=f"macro_ret, {macro_source}")
         ax.set_title(f"{corner}, {CORNERS[corner][3]} V", fontsize=9)
         ax.set_xlabel("temperature (C)", fontsize=8)
         ax.grid(True, which="both", lw=0.3, alpha=0.5)
@@ -482,6 +573,9 @@ def main():
                       help="column netlist; auto takes the extracted one where it exists")
     leak.add_argument("--extracted", default=EXTRACTED,
                       help="the extracted column netlist (a signoff sim run with the layout leaves one)")
+    leak.add_argument("--macro-ret", help="a macro_ret run folder with a folder a corner, for the "
+                      "plot's markers (default: the one make signoff leaves, or the only one "
+                      "under build/)")
     for name, text in (("ber", "ber_points.csv, ber.csv and ber.png"),
                        ("swing", "swing_vs_vdd.csv and swing_vs_vdd.png")):
         part = sub.add_parser(name, help=text)
@@ -489,7 +583,14 @@ def main():
     args = parser.parse_args()
 
     if args.what == "leak":
-        leak_records(*leak_runs(args.jobs, args.reuse, args.column, args.extracted))
+        # read before the block runs, which take minutes
+        try:
+            folder = os.path.abspath(args.macro_ret) if args.macro_ret else \
+                find_macro_ret(os.path.join(ROOT, "build"))
+            macro = (folder, *macro_ret_points(folder))
+        except MacroRetError as err:
+            fail(str(err))
+        leak_records(*leak_runs(args.jobs, args.reuse, args.column, args.extracted), macro)
     elif args.what == "ber":
         ber_records(args.runs)
     else:

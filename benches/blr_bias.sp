@@ -7,8 +7,8 @@ westandby-sram blr_bias: the BLR retention bias loaded by sixteen columns, from 
 * amplifiers their DBL.
 * Figures: v_blr_bias (V) and v_blr_ratio (BLR_BIAS / VDD) at the end; settle_us = time after the
 * ramp's end at which |dV(BLR_BIAS)/dt| last exceeds 1 mV/us; i_divider_na = the rhigh divider's
-* current, taken as the voltage across its bottom segment over the resistance of an identical kit
-* rhigh measured in the same run (same w, l, b, corner and temperature); i_block_na = the whole
+* current, read from the block's own bottom segment R10 (the kit's rhigh is one r3_cmc device, NR1,
+* whose body current is the segment's current); i_block_na = the whole
 * block's supply current (divider, follower and sink), settled; i_load_na = the current BLR_BIAS
 * delivers into the sixteen columns (negative: the columns' leakage pushes current in, which the
 * sink must take); dout_ret_mv = the highest DOUT of column 0 in RET (its Q stage holds it at 0).
@@ -68,11 +68,9 @@ XCOL15 lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo l
 + lo lo lo lo dout15 dbl bb iso isob vdd vddp 0 column
 XREF lo lo dbl vdd 0 refcol
 
-* replica of the divider's bottom segment (must match R10 of design/blr_bias.sch)
-VREP rp 0 {vdd/10}
-XREP rp 0 0 rhigh w=0.5e-6 l=58.6e-6 m=1 b=7
-
-.save v(vdd) v(bb) v(xbias.dg) v(xbias.r9) v(xbias.tap) v(dout0) i(vddb) i(vrep) i(vmeas)
+* the divider's current is read inside R10: no replica to keep in step with the schematic
+.save v(vdd) v(bb) v(xbias.dg) v(xbias.tap) v(dout0) i(vddb) i(vmeas)
+.save @n.xbias.xr10.nr1[ibody]
 .control
 set num_threads=1
 tran 10n 30u
@@ -83,27 +81,23 @@ let tsl = -1
 meas tran tsl when dvdt=1e3 cross=last
 let vfin = -1
 let vdfin = -1
-let vseg = -1
-let vdg = -1
-let irep = 1
+let iseg = 1
 let iblk = 1
 let iload = 1
 let dmax = -1
 meas tran vfin find vb at=29.9u
 meas tran vdfin find v(vdd) at=29.9u
-meas tran vseg find v(xbias.r9) at=29.9u
-meas tran vdg find v(xbias.dg) at=29.9u
-meas tran irep find i(vrep) at=29.9u
+* r3_cmc gives the body current negative when it flows from the first terminal (r9) to the second
+meas tran iseg find @n.xbias.xr10.nr1[ibody] at=29.9u
 meas tran iblk avg i(vddb) from=25u to=29.9u
 meas tran iload avg i(vmeas) from=25u to=29.9u
 meas tran dmax max v(dout0) from=2u to=29.9u
-if tsl < 1u | tsl > 29u | vfin < 0 | vdfin < 0 | vseg < 0 | vdg < 0 | irep >= 0 | iblk >= 0 | iload = 1 | dmax < 0
+if tsl < 1u | tsl > 29u | vfin < 0 | vdfin < 0 | iseg >= 0 | iblk >= 0 | iload = 1 | dmax < 0
   echo "blr_bias: BLR_BIAS never settled or a measure failed"
   let ok = 0
 end
 if ok > 0
-  let rseg = (vdfin/10) / (-irep)
-  let i_divider_na = 1e9 * (vseg - vdg) / rseg
+  let i_divider_na = -1e9 * iseg
   let i_block_na = -1e9 * iblk
   let v_blr_bias = vfin
   let v_blr_ratio = vfin / vdfin

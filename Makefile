@@ -290,3 +290,13 @@ model-records: netlists layout
 	  --macro-ret $(MACRO_RET_RUN) --jobs 3
 	$(PYTHON) model/records.py ber
 	$(PYTHON) model/records.py swing
+
+# ---- DBL's line across the other columns
+
+# benches/dbl_line.inc (committed, generated): DBL's wiring in the drawn column's extraction times
+# the fifteen other columns, for column_read and read_mc. Rerun after the slice's layout changes;
+# model_agree compares the include with its own run's extraction and fails on a stale one.
+.PHONY: dbl-line
+dbl-line: netlists layout
+	signoff extract signoff/column.toml column
+	$(PYTHON) benches/dbl_line.py build/extracted/column.spice benches/dbl_line.inc

@@ -18,6 +18,7 @@ westandby-sram column_read: the column slice writing and reading both data value
 * the read of 1 and through the write that follows, and 0 after the read of 0.
 .options trtol=1
 .include design/refcol.spice
+.include benches/dbl_line.inc
 .param tsae=0.6n tedge=100p
 * cycle starts (ns): write 1, read, write 0, read
 .param tw1=1n tr1=4n tw0=7.5n tr0=10.5n
@@ -67,8 +68,8 @@ XCOL wl1_0 wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo
 + wl2_0 wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo
 + pcb wen sae din dout dbl blr_bias iso isob vdd vddp 0 column
 XREF dwl pcb dbl vdd 0 refcol
-* DBL's line across the fifteen other columns, as the drawn column's extraction gives it (4.3 fF each)
-XDBLW dbl 0 cparasitic c=65f
+* DBL's line across the fifteen other columns, from the drawn column's extraction
+XDBLW dbl 0 cparasitic c={c_dbl_line}
 * DOUT drives one kit input, as Q would
 XLOAD dout_l dout vddp 0 sg13g2_inv_1
 

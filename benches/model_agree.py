@@ -15,7 +15,8 @@ if ROOT not in sys.path:
 from model import swing as sw  # noqa: E402
 from model.margins import MarginDataError, read_wrdata  # noqa: E402
 from spicebench import (KIT, BenchError, env, run_ngspice, subckt_block,  # noqa: E402
-                        write_spiceinit)
+                        wire_cap, write_spiceinit)
+from dbl_line import OTHER_COLUMNS, declared_line  # noqa: E402
 
 TEMPLATES = os.path.join(ROOT, "benches", "model_agree")
 COLUMN_PORTS = 44
@@ -24,6 +25,11 @@ I0 = 30e-6
 # in blocks.sp the precharge is off from 1.1 ns and i0 starts at 1.5 ns
 T_RELEASED = 1.45e-9
 SAE_NET = "sae"
+DBL_NET = "dbl"
+# the DBL line that column_read and read_mc include, written from the extraction (make dbl-line)
+DBL_INCLUDE = os.path.join(ROOT, "benches", "dbl_line.inc")
+# largest difference between that include and the run's own extraction
+DBL_TOLERANCE = 0.01
 # the amplifiers' kick on BLL and DBL is read within this time after SAE, as column_read does
 KICK_WINDOW = 0.3e-9
 MODES = (("fast", "vdd", 1), ("low", "vdd_low", 0))
@@ -45,20 +51,6 @@ def column_bl(block):
         raise BenchError(f"the column has {len(head) - 2} ports, {COLUMN_PORTS} expected")
     return "\n".join([".subckt column_bl " + " ".join(head[2:]) + " bll"] + block[1:-1]
                      + [".ends column_bl"]) + "\n"
-
-
-def sae_wire(block):
-    """SAE's capacitance in one drawn column: every capacitor with a plate on SAE."""
-    total = 0.0
-    for line in block[1:]:
-        tokens = line.split()
-        if len(tokens) >= 4 and tokens[0][0] in "cC" and SAE_NET in \
-                (tokens[1].lower(), tokens[2].lower()):
-            try:
-                total += float(tokens[3])
-            except ValueError:
-                raise BenchError(f"capacitor value not read: {line!r}") from None
-    return total
 
 
 def cell_ic(instance, name, supply, ones=()):
@@ -125,12 +117,21 @@ def main():
     with open(netlist) as fh:
         column = subckt_block(fh.read(), "column")
     node = cell_nodes(column)
-    c_sae = sae_wire(column)
+    c_sae = wire_cap(column, SAE_NET)
+    c_dbl_line = OTHER_COLUMNS * wire_cap(column, DBL_NET)
+    if c_dbl_line > 0:
+        declared = declared_line(DBL_INCLUDE)
+        if abs(declared - c_dbl_line) > DBL_TOLERANCE * c_dbl_line:
+            raise BenchError(f"{DBL_INCLUDE} gives DBL's line {1e15 * declared:.2f} fF, this run's "
+                             f"extraction {1e15 * c_dbl_line:.2f} fF: make dbl-line")
+    else:
+        print(f"# no capacitor on DBL in the column (schematic): the slice has no DBL line, and "
+              f"{os.path.relpath(DBL_INCLUDE, ROOT)} is not compared")
     with open(os.path.join(workdir, "column_bl.spice"), "w") as fh:
         fh.write(column_bl(column))
     write_spiceinit(workdir)
     common = {"HEADER": header, "NETLIST": netlist, "STDCELLS": stdcells, "ROOT": ROOT,
-              "C_SAE": f"{c_sae:.4g}"}
+              "C_SAE": f"{c_sae:.4g}", "C_DBL_LINE": f"{c_dbl_line:.4g}"}
 
     # the model's parameters
     deck = fill("blocks.sp", os.path.join(workdir, "blocks.sp"), dict(
@@ -151,7 +152,7 @@ def main():
         model[mode] = (curve, t_tap, c_bl, v_pre, sw.swing(curve, c_bl, t_tap, vdd, v_pre))
 
     # the extracted column; figures are printed once every run has been read
-    figures = [f"c_sae_ff = {1e15 * c_sae:.2f}"]
+    figures = [f"c_sae_ff = {1e15 * c_sae:.2f}", f"c_dbl_line_ff = {1e15 * c_dbl_line:.2f}"]
     for mode, supply, speed in MODES:
         vdd = supplies[supply]
         curve, t_tap, c_bl, v_pre, result = model[mode]

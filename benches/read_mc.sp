@@ -1,6 +1,7 @@
 westandby-sram read_mc: one read of 1 and one of 0 through cell, sense amplifier, refcol and the sense-enable tap, one mismatch sample
 .options trtol=1
 .include design/refcol.spice
+.include benches/dbl_line.inc
 .include design/sae_delay.spice
 * speed = 1: FAST at vdd; speed = 0: LOW at vdd_low
 .param speed=1
@@ -49,8 +50,8 @@ XCOL wl1_0 wl1_1 wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo
 + wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo
 + pcb wen sae din dout dbl blr_bias iso isob vdd vddp 0 column
 XREF dwl pcb dbl vdd 0 refcol
-* DBL's line across the fifteen other columns, as the drawn column's extraction gives it (4.3 fF each)
-XDBLW dbl 0 cparasitic c=65f
+* DBL's line across the fifteen other columns, from the drawn column's extraction
+XDBLW dbl 0 cparasitic c={c_dbl_line}
 XLOAD dout_l dout vddp 0 sg13g2_inv_1
 
 * fifteen more amplifiers on DBL; each IN on a precharged BLL-like node (wire and cells, 14 fF)

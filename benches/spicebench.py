@@ -1,6 +1,6 @@
 """What the command benches (cell_margins, model_agree) share: signoff's environment, a
-subcircuit out of $SIGNOFF_NETLIST, the kit's OSDI libraries, and an ngspice run whose log is
-searched for the faults that ngspice reports and keeps going after."""
+subcircuit out of $SIGNOFF_NETLIST and a net's wiring in it, the kit's OSDI libraries, and an
+ngspice run whose log is searched for the faults that ngspice reports and keeps going after."""
 
 import os
 import re
@@ -47,6 +47,20 @@ def subckt_block(text, name):
             if tokens[0].lower() == ".ends":
                 return block
     raise BenchError(f"no complete .subckt {name} in the netlist")
+
+
+def wire_cap(block, net):
+    """A net's wiring capacitance in a subcircuit block: every capacitor with a plate on it."""
+    total = 0.0
+    for line in block[1:]:
+        tokens = line.split()
+        if len(tokens) >= 4 and tokens[0][0] in "cC" and net.lower() in \
+                (tokens[1].lower(), tokens[2].lower()):
+            try:
+                total += float(tokens[3])
+            except ValueError:
+                raise BenchError(f"capacitor value not read: {line!r}") from None
+    return total
 
 
 def write_spiceinit(workdir):

@@ -15,6 +15,6 @@ XINV DWLB DWL VDD VSS sg13g2_inv_1
 XCREF DBL DWLB cap_cmim w=4.6e-6 l=4.6e-6 m=1
 
 * wire estimate: 40 um of minimum Metal2 along the dummy column; the line across the sixteen
-* amplifiers is in each drawn column's extraction (4.3 fF a column)
+* amplifiers is in each drawn column's extraction (benches/dbl_line.inc for the other fifteen)
 XWIRE DBL VSS cparasitic c=8f
 .ends refcol

@@ -5,7 +5,7 @@ model_agree slice: the drawn column reading cell 0, SAE from the sae_delay tap
 .include @ROOT@/design/refcol.spice
 .include @ROOT@/design/sae_delay.spice
 .options trtol=1
-.param vm={@SUPPLY@} speed=@SPEED@ c_sae=@C_SAE@
+.param vm={@SUPPLY@} speed=@SPEED@ c_sae=@C_SAE@ c_dbl_line=@C_DBL_LINE@
 
 VDD vdd 0 {vm}
 VDDP vddp 0 {vm}
@@ -30,7 +30,8 @@ XCOL wl1_0 wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo
 + wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo
 + pcb 0 sae 0 dout dbl blr_bias iso isob vdd vddp 0 column
 XREF dwl pcb dbl vdd 0 refcol
-XDBLW dbl 0 cparasitic c=65f
+* DBL's line across the fifteen other columns, from the drawn column's extraction
+XDBLW dbl 0 cparasitic c={c_dbl_line}
 XLOAD dout_l dout vddp 0 sg13g2_inv_1
 
 * sense enable from the tap, RD high; SAE also carries its wire across the fifteen other columns

@@ -9,10 +9,13 @@ header turn-on, FAST tap and dummy decode), held by a reviewer given only the sp
 the changed plan. L1 and L2 were found once the drawn column went into every bench, and V9-V13
 come from the review of plan change v5 (the amplifier's output and the Q stage), again by a
 reviewer given only the specification and the change. P1-P7 are the lesser findings of the plan
-review. Rows up to V8 give figures from the
-schematic; L1, L2 and V9-V13 from the extracted column with the other blocks on their schematics.
-"CI" means `signoff run signoff/westandby.toml` in `.ci/run` on a clean clone of the commit that
-holds this table.
+review.
+
+Each figure in the result column names its run. "CI of X" means `.ci/run` on a clean clone of
+commit X (`signoff run` of signoff/column.toml and signoff/westandby.toml), and "CI" alone the
+latest such run, that of f215e51, whose figures the README gives: the extracted column with the
+other blocks on their schematics. CI of 665a22d ran before the column was drawn, so its figures
+are from the schematic. A failing case gives the figures of the run that found it.
 
 .. list-table::
    :header-rows: 1
@@ -31,28 +34,28 @@ holds this table.
      - serious
      - first cut: PMOS switches isolating IN and REF. Second design (F3): inputs straight on the pair, CBALANCE on REF so each amplifier's share of DBL equals BLL's own load, and the kick lands alike on both inputs
      - column_read (sixteen amplifiers on DBL, mixed data) at every corner; read_mc with 40 samples at ss in both modes; macro_access_fast/_low read the solid words 0x0000 and 0xFFFF; model_agree prints the BLL and DBL dips with all sixteen amplifiers firing, and the model charges the imbalance to reading 0
-     - column_read reads right at every corner and supply; on the extracted column DBL dips 43-103 mV more than BLL as the amplifiers fire (model_agree, reading 1, both modes at tt, ss and ff), which the model charges to reading 0 (doc/model.md) and signoff/pending keeps open (kick_balance); read_mc FAST 40 of 40 at ss (CI); the access benches read 0xFFFF and 0x0000 right at ss 0 and 85 C in both modes (CI)
+     - column_read reads right at every corner and supply; on the extracted column DBL dips 43-103 mV more than BLL as the amplifiers fire (model_agree, reading 1, both modes at tt, ss and ff, `make model-records`, doc/runs/ber_points.csv), which the model charges to reading 0 (doc/model.md) and signoff/pending keeps open (kick_balance); read_mc FAST 40 of 40 at ss (CI); the access benches read 0xFFFF and 0x0000 right at ss 0 and 85 C in both modes (CI)
    * - R2
      - Half-rate DBL collapses in LOW
      - LOW, ss 0.95 V, read 0 with a long tap
      - serious
      - DBL steps a fixed dV_ref by charge sharing from CREF at DWL (refcol)
      - macro_access_low at ss 0.95 V (CI); macro_low at every corner (dev, outside CI); column_read margins; read_mc LOW
-     - macro_access_low at ss 0.95 V reads right at 0 and 85 C (8.84 / 8.02 ns, CI); macro_low on the extracted column 512 of 512 at tt, ss and ff, each at 0.95 and 1.05 V (dev, outside CI); read_mc LOW at ss 0.95 V 40 of 40 (worst margins 78.2 mV reading 1, 998.4 mV reading 0, CI); dV_ref at SAE is below the planned 80 mV in LOW (V2)
+     - macro_access_low at ss 0.95 V reads right at 0 and 85 C (9.119 / 8.291 ns, CI); macro_low on the extracted column 512 of 512 at tt, ss and ff, each at 0.95 and 1.05 V (dev, outside CI); read_mc LOW at ss 0.95 V 40 of 40 (worst margins 78.0 mV reading 1, 976.8 mV reading 0, CI); dV_ref at SAE is below the planned 80 mV in LOW (V2)
    * - R3
      - Write-driver gates and Q not isolated in RET
      - macro_ret at ff 1.32 V 85 C with VDDP floating
      - serious
      - ISO / ISOB clamps from VDD on every VDDP-driven gate of a device on a live net; Q = NOR(not OUT, ISO). PCB's own clamp added (finding S1)
      - macro_ret prints VDDP and the write drivers' pull-down gates beside leak_ua
-     - macro_ret (CI): at ff 1.32 V 85 C VDDP settles at 57 mV and the write drivers' pull-down gates at 2 uV; at tt and ss VDDP sits at 0.45 and 0.71 V; data read back 256 of 256 at every corner
+     - macro_ret (CI): at ff 1.32 V 85 C VDDP settles at 56 mV, and the data read back 256 of 256 at every corner. On the schematic (CI of 665a22d) the write drivers' pull-down gates sat at 2 uV at ff, and VDDP at 0.45 and 0.71 V at tt and ss
    * - R4
      - Retention budget on the wrong blocks
      - leak_ret at ff 1.32 V 85 C
      - serious
      - off-current sweep first (make ioff, doc/ioff.md); WL drivers on VDDP with ISO clamps; header two-stacked and sized for average current
      - macro_ret prints the leakage of each block
-     - macro_ret (CI): tt 0.100 uA (BLR bias 0.086, columns 0.010, sequencer 0.002, reference column 0.0015, header 0.0003); ss 0.053 uA; ff 1.32 V 85 C 0.941 uA in all, columns 0.582 uA (0.519 in the first cut, the rise being the new amplifiers' pair gates on BLL), reference column 0.130 uA (0.067 before, the sixteen REF pair gates)
+     - macro_ret (CI): ff 1.32 V 85 C 0.938 uA in all (columns 0.578, BLR bias 0.152, reference column 0.128, sequencer 0.055, header 0.025 uA); tt 0.0999 uA (BLR bias 0.086, columns 0.010); ss 0.0534 uA. The columns and the reference column carry the new amplifiers' pair gates on BLL and DBL
    * - R5
      - Writing 1 with a floating BLL; skewed corners
      - write 1 over 0 at sf 0.95 V 0 C
@@ -115,35 +118,35 @@ holds this table.
      - serious
      - leak_ua printed only when C dV/dt on VDDP and BLR_BIAS is under 1% of the limit
      - macro_ret prints vddp_cdvdt_na and blr_cdvdt_na
-     - macro_ret (CI): VDDP C dV/dt 11.3 nA (tt) and 10.1 nA (ss) against the 15 nA bound, BLR_BIAS under 0.1 nA; leak_ua printed at both; ff 1.32 V 85 C 0.941 uA in all, columns 0.582 uA (0.519 in the first cut, the rise being the new amplifiers' pair gates on BLL), reference column 0.130 uA (0.067 before, the sixteen REF pair gates)
+     - macro_ret (CI): leak_ua printed at tt, ss and ff, so both nets had settled at each; ff 1.32 V 85 C 0.938 uA (R4). On the schematic (CI of 665a22d) VDDP's C dV/dt was 11.3 nA at tt and 10.1 nA at ss against the 15 nA bound, BLR_BIAS's under 0.1 nA
    * - F1
      - The slow corner stops at the header's turn-on
      - macro_fast at ss 1.08 V: 'timestep too small' at 338 ns
      - serious
      - the large header stage gets its own gate, pulled down by a weak NMOS against a 55 fF Miller capacitor to VDDP; ISO waits for a replica timer of that ramp (doc/control.md). A second stop at the array's power-up (gear) is mended by the trapezoidal method
      - wake at every corner (CI: wake_ok, t_wake, wake_inrush); the whole-macro runs at ss
-     - every whole-macro run at ss completes (CI); wake (CI): right at every corner, t_wake 45.8 / 65.1 / 40.4 ns and peak current 1.42 / 0.92 / 1.64 mA at tt / ss 0 C / ff
+     - every whole-macro run at ss completes (CI); wake (CI): right at every corner, t_wake 45.9 / 65.1 / 40.4 ns and peak current 1.40 / 0.91 / 1.63 mA at tt / ss 0 C / ff
    * - F2
      - Read access misses at ss
      - t_access_fast 4.27 ns at ss 1.08 V 85 C
      - serious
      - FAST tap without a capacitor (DWL to SAE 0.47 ns at ss); dummy decode of a NAND2 and an inverter; faster sense amplifier
      - macro_access_fast and macro_access_low at ss 0 and 85 C (CI); the access split from a probed run
-     - t_access_fast 3.315 ns (0 C) and 3.229 ns (85 C) at ss 1.08 V; t_access_low 8.844 / 8.022 ns at ss 0.95 V (CI). Split of the first cut at ss 85 C: CLK to P 0.34, P to BUSY 0.64, BUSY to ACT 0.92, ACT to WL1 0.37, DWL to SAE 1.16, amplifier 0.72, Q 0.20 ns; now DWL to SAE 0.47 and amplifier 0.52 ns (dev); the new split in the whole macro is not measured
+     - t_access_fast 3.457 ns (0 C) and 3.387 ns (85 C) at ss 1.08 V; t_access_low 9.119 / 8.291 ns at ss 0.95 V (CI; on the schematic 3.315 / 3.229 and 8.844 / 8.022 ns, CI of 665a22d). No target splits the access along its path yet (G1)
    * - F3
      - The sense amplifier's pair gates float
      - pair gates follow the common source from 0.95 to 0.45 V at tt 0.95 V
      - serious
      - StrongARM with BLL and DBL straight on the pair gates; pair 8.0/0.30 and latch NMOS 4.0/0.30 for the offset; CBALANCE for the kick
      - sa_offset, 40 samples at every corner (CI row sa_offset_sigma); column_read sense_ps; read_mc
-     - sa_offset sigma 7.78 mV at tt (CI, 40 samples), 6.38 mV at ss and 11.23 mV at ff (dev, 40 samples); decision 518 ps at ss 1.08 V 0 C (dev, column_read)
+     - sa_offset sigma of 40 samples 7.78 mV at tt, 6.36 mV at ss and 11.22 mV at ff (CI); column_read prints the decision time (sense_ps) at every corner (CI, column configuration)
    * - F4
      - Mismatch only on the cell
      - amplifier offset, tap spread and the read under mismatch outside the configuration
      - serious
      - rows of the project's own: sa_offset_sigma (40 samples, every corner) and read_mc_fast / read_mc_low (40 samples, cell, amplifier, DBL and tap together, ss)
      - those rows in CI
-     - read_mc_fast 40 of 40 (CI); read_mc_low 40 of 40 (worst margins 78.2 mV reading 1, 998.4 mV reading 0, CI); sa_offset_sigma met at tt (CI)
+     - read_mc_fast 40 of 40 (CI); read_mc_low 40 of 40 (worst margins 78.0 mV reading 1, 976.8 mV reading 0, CI); sa_offset_sigma met at tt, ss and ff (CI)
    * - F5
      - CI does not fit
      - CI took 82 min without the LOW march
@@ -178,14 +181,14 @@ holds this table.
      - serious
      - an NMOS on ISO from PCB itself to VSS in ctrl
      - macro_ret (CI): data and leakage at every corner
-     - macro_ret (CI): data read back right after retention at tt and ss, ff 256 of 256
+     - macro_ret (CI): data read back right after retention, 256 of 256 at tt, ss and ff
    * - V1
      - Offset referred to the floating lines (review of plan v4)
      - reading 1, LOW at ss 0.95 V: the pair's gate capacitance divides the line signal, so 5 sigma at the line may exceed dV_ref
      - serious
      - none yet: the offset is measured at the amplifier's inputs; read_mc samples the whole chain with real lines
      - read_mc_fast and read_mc_low, 40 samples each (CI)
-     - read_mc FAST 40 of 40 at ss 1.08 V (worst margin at SAE 89.5 mV reading 1); LOW 40 of 40 (worst margins 78.2 mV reading 1, 998.4 mV reading 0, CI); the line-referred offset is not extracted (signoff/pending: sa_line_offset)
+     - read_mc FAST 40 of 40 at ss 1.08 V (worst margin at SAE 88.7 mV reading 1); LOW 40 of 40 (worst margins 78.0 mV reading 1, 976.8 mV reading 0) (CI); the line-referred offset is not extracted (signoff/pending: sa_line_offset)
    * - V2
      - dV_ref below 80 mV in LOW and scaling with VDD (review of plan v4)
      - LOW, ss 0.95 V: dvref 57-68 mV against the planned 80-120 mV
@@ -206,7 +209,7 @@ holds this table.
      - serious
      - none: macro_ret meters the columns' current with the kit's models, gate current included where the model has it
      - macro_ret at ff (CI), leak_col_ua
-     - columns' share of the retention current at tt 0.010 uA and at ss 0.0008 uA (CI); ff 1.32 V 85 C 0.941 uA in all, columns 0.582 uA (0.519 in the first cut, the rise being the new amplifiers' pair gates on BLL), reference column 0.130 uA (0.067 before, the sixteen REF pair gates)
+     - the columns' share of the retention current 0.010 uA at tt, and at ff 1.32 V 85 C 0.578 uA of 0.938 uA in all (CI); at ss 0.0008 uA on the schematic (CI of 665a22d)
    * - V5
      - Race margin of the trimmed dummy decode (review of plan v4)
      - ACTB falling against the old row's select rising at ff and at the sf/fs crossings; an address at the latch's setup limit
@@ -234,21 +237,21 @@ holds this table.
      - lesser
      - as with the wordline drivers, the VDDP PMOS can only pull toward a collapsed VDDP, and the NMOS clamp on ISO holds the net; PCB's reset value is 0, the clamp's own value, so the two never fight. The plan text on input isolation is superseded by doc/column.md
      - macro_ret (CI)
-     - macro_ret (CI): data read back right after retention at tt and ss, ff 256 of 256
+     - macro_ret (CI): data read back right after retention, 256 of 256 at tt, ss and ff
    * - L1
      - The read slows on the extracted slice (found when the drawn column went into every bench)
      - macro_access_fast at ss 1.08 V: 3.791 ns at 0 C and 3.720 ns at 85 C, against 3.5 ns; reading 1, a rising OUT waited 0.28 ns for the 0.3 um keeper PMOS, then the NOR2B's inverter
      - serious
      - estimates that the extraction now holds taken out of rowdec, westandby_sram and refcol; the amplifier's BLL track cut at its IN contact; plan change v5 (review V9-V13): keeper PMOS 0.8 um, setters 1.2 um, OUTB into a kit NOR2_2 as the Q stage, the FAST tap's replica at three times the cell's widths (doc/failures.md lists the attempts)
      - macro_access_fast at ss 0 and 85 C on the extracted slice (CI)
-     - t_access_fast 3.457 ns (0 C) and 3.387 ns (85 C) at ss 1.08 V; t_access_low 9.119 / 8.291 ns at ss 0.95 V (CI of b3a38ef, extracted column)
+     - t_access_fast 3.457 ns (0 C) and 3.387 ns (85 C) at ss 1.08 V; t_access_low 9.119 / 8.291 ns at ss 0.95 V (CI, extracted column; CI of b3a38ef gave the same)
    * - L2
      - The drawn amplifier's drain lanes unequal
      - extraction: Di 8.5 fF of wiring (3.7 fF of it to the DIN track beside its lane) against Dr 6.9 fF
      - lesser
      - DIN taken over the amplifier on Metal4; a VSS shield mirrors the VDDP track beside the Di lane
-     - signoff extract signoff/column.toml column
-     - Di 6.881 fF, Dr 6.935 fF of wiring (helper run of the extraction on this layout)
+     - signoff extract signoff/column.toml column (`make dbl-line` runs it)
+     - Di 6.881 fF, Dr 6.935 fF of wiring in the extraction of this layout
    * - V9
      - Read access not shown at 85 C on the redrawn slice (review of plan change v5)
      - ss 1.08 V 85 C, after redrawing the output stage and the Q stage
@@ -262,7 +265,7 @@ holds this table.
      - serious until shown
      - none in the circuit: the tap is 30 ps shorter and BLL swings about 0.4 V by SAE at ss; read_mc samples the cell, amplifier, DBL and tap together
      - read_mc_fast, 40 samples at ss (CI); read_mc at sf in make crossings
-     - read_mc_fast 40 of 40 at ss 1.08 V 0 C, BLL swing reading 0 at least 319.6 mV against dV_ref 69.1-70.1 mV, worst margin0 251.4 mV (CI of b3a38ef); the crossings' read_mc at sf and fs is in doc/crossings.md
+     - read_mc_fast 40 of 40 at ss 1.08 V 0 C, BLL swing reading 0 at least 319.6 mV against dV_ref 69.1-70.1 mV, worst margin0 251.4 mV (CI); the crossings' read_mc at sf and fs is in doc/crossings.md
    * - V11
      - Sixteen amplifiers kick the shared DBL (review of plan change v5)
      - any read of 0; the reviewer was not given CBALANCE
@@ -276,7 +279,7 @@ holds this table.
      - lesser
      - CREF from 4.2 to 4.6 um for the extracted DBL load; the range stays open (signoff/pending: dvref_range)
      - column_read dvref_mv at every corner (CI, column configuration)
-     - dV_ref at SAE 70.7 mV (ss 0.95 V) to 129.8 mV (ff 1.32 V) on the extracted column; margin1 at least 94.4 mV (dev run of the column configuration)
+     - dV_ref at SAE 70.7 mV (ss 0.95 V) to 129.8 mV (ff 1.32 V) on the extracted column (CI, column configuration), with margin1 printed beside it at every corner
    * - V13
      - Q after waking is undefined until the first read (review of plan change v5)
      - any corner: RET falls, no read yet; the output latch powered up with VDDP and may hold either value
@@ -325,7 +328,7 @@ holds this table.
      - lesser
      - dV_ref sized for the drawn DBL load (CREF 4.6 um, DBLW from the extraction, L1)
      - column_read and model_agree print dV_ref at SAE
-     - dV_ref 70.7-129.8 mV on the extracted column, outside the planned 80-120 mV (signoff/pending: dvref_range)
+     - dV_ref 70.7-129.8 mV on the extracted column (CI, column configuration), outside the planned 80-120 mV (signoff/pending: dvref_range)
    * - P7
      - Header inrush, and the BER model without the cell's read-current spread (lesser finding)
      - wake at every corner; BER from the mean swing alone

@@ -300,3 +300,27 @@ model-records: netlists layout
 dbl-line: netlists layout
 	signoff extract signoff/column.toml column
 	$(PYTHON) benches/dbl_line.py build/extracted/column.spice benches/dbl_line.inc
+
+# ---- document figures outside CI
+
+# The wake in LOW mode for the datasheet: benches/wake.sp (LOW below 1.07 V) at ss 0.95 V, 0 and
+# 85 C, and ff 1.05 V 85 C, the extracted column with the other blocks on their schematics.
+# doc/runs/wake_low.txt keeps each run's figures.
+WAKE_LOW := build/wake_low
+.PHONY: wake-low wake-low-report
+wake-low: netlists layout
+	@rm -rf $(WAKE_LOW) && mkdir -p $(WAKE_LOW)
+	-signoff sim signoff/westandby.toml wake --corner ss --at vdd=0.95 --at temp=0,85 -j 2 --out $(WAKE_LOW)/ss > $(WAKE_LOW)/ss.txt 2>&1
+	-signoff sim signoff/westandby.toml wake --corner ff --at vdd=1.05 --out $(WAKE_LOW)/ff > $(WAKE_LOW)/ff.txt 2>&1
+	$(MAKE) wake-low-report
+
+wake-low-report:
+	@mkdir -p doc/runs
+	@runs=$$(ls -d $(WAKE_LOW)/*/spec/wake/*/ 2>/dev/null | wc -l); \
+	  if [ "$$runs" -ne 3 ]; then echo "wake-low: $$runs runs in $(WAKE_LOW), 3 expected"; exit 1; fi
+	@{ echo "# make wake-low: benches/wake.sp in LOW mode, ss 0.95 V at 0 and 85 C, ff 1.05 V 85 C; the extracted column, the other blocks on their schematics"; \
+	  for d in $(WAKE_LOW)/*/spec/wake/*/; do \
+	    echo "$$(basename $$d): $$(grep -hE '^(i_peak_ma|t_vddp_ns|t_iso_ns|t_wake_ns|wake_ok) = ' $$d/run.log | awk '{printf "%s %g  ", $$1, $$3}')"; \
+	  done; } > doc/runs/wake_low.txt
+	cat doc/runs/wake_low.txt
+	@if [ $$(grep -c 'wake_ok 1 ' doc/runs/wake_low.txt) -ne 3 ]; then echo "wake-low: a run has no figures or did not wake right"; exit 1; fi

@@ -35,10 +35,10 @@ its cocotb bench, reset test and OpenROAD flow. The datasheet is doc/datasheet.m
 ## Results
 
 The column slice is drawn (layout/, `make layout`): 4.8 x 105.4 um, 505.9 um2, zero DRC errors in
-the kit's deck, an LVS match, and its capacitance extraction in every whole-macro bench. The other
-blocks are simulated from their schematics with junction areas and estimated wire loads; signoff
-prints such mixed runs as "on the schematic". Unmet and unbuilt items are in signoff/pending, and
-every review finding with its test and result in doc/design_review.rst.
+the kit's deck and an LVS match (CI, column configuration), and its capacitance extraction in every
+whole-macro bench. The other blocks are simulated from their schematics with junction areas and
+estimated wire loads; signoff prints such mixed runs as "on the schematic". Unmet and unbuilt items
+are in signoff/pending, and every review finding with its test and result in doc/design_review.rst.
 
 Figures from `.ci/run` on a clean clone of commit f215e51 (HOME unset), the extracted column in
 every bench, unless the run column names another; the runs of d6f4e9d and b3a38ef before it, with
@@ -58,9 +58,9 @@ the same bench.
 | rsnm: read SNM, worst of 40, tt 0.95 V | 70 mV | 186.0 mV (cell schematic) | CI, cell_margins |
 | write_margin: worst of 40, tt 0.95 V | 140 mV | 266.1 mV (cell schematic) | CI, cell_margins |
 | read_disturb: rise of the 0 node | 200 mV | 137.9 mV at ff 1.32 V (69.0-111.9 mV elsewhere); the column's own configuration gives the same | CI, column_read, both configurations |
-| leak_ret: ff 1.32 V 85 C | 1.5 uA | 0.938 uA: columns 0.578, BLR bias 0.152, reference column 0.128, sequencer 0.055, header 0.025; VDDP settles at 56 mV (0.941 uA on the schematic) | CI, macro_ret |
+| leak_ret: ff 1.32 V 85 C | 1.5 uA | 0.938 uA: columns 0.578, BLR bias 0.152, reference column 0.128, sequencer 0.055, header 0.025; VDDP settles at 56 mV (0.941 uA on the schematic, CI of 665a22d) | CI, macro_ret |
 | leak_ret_typ (stretch): tt 1.2 V 27 C | 0.2 uA | 0.0999 uA (BLR bias 0.086, columns 0.010); ss 0.0534 uA | CI, macro_ret |
-| p_active: FAST 1.2 V 27 C | 500 uW | 446.1 uW (64 of 64 bits read right in the same run); 373.1 uW on the schematic | CI, macro_power |
+| p_active: FAST 1.2 V 27 C | 500 uW | 446.1 uW (64 of 64 bits read right in the same run); 373.1 uW on the schematic (CI of 665a22d) | CI, macro_power |
 | blr_divider | 200 nA | 122.6 nA at ff, 67.3 at tt, 41.6 at ss | CI, blr_bias |
 | wake_ok, t_wake, wake_inrush (own) | 1; 150 ns; 5 mA | all right; 45.9 / 65.1 / 40.4 ns; 1.40 / 0.91 / 1.63 mA at tt / ss 0 C / ff | CI, wake |
 | sa_offset_sigma (own), 40 samples | 12 mV | 7.78 mV at tt 1.2 V, 6.36 mV at ss 1.08 V, 11.22 mV at ff 1.32 V (amplifier schematic) | CI, sa_offset |
@@ -71,14 +71,11 @@ the same bench.
 | bist_bench, bist_bench_ran: cocotb bench of the march C- controller | 0 failures; 1 check | 0 failures in 111 checks (13 cases) | CI, bist_sim |
 | bist_reset, bist_reset_ran: Icarus reset test | 0 unknown; 1 bit | 0 unknown of 13200 | CI, bist_reset |
 | bist_setup, bist_hold, bist_route: OpenROAD flow, slow and fast corners, 5% derate | 0 ns; 0 ns; 0 | 2.901 ns; 0.063 ns; 0 | CI, bist_flow |
-| planted faults (circuit: the cell's read access widened in its schematic; logic: a read clamped by retention taken as done) | caught | model_swing fails (25.5% in FAST at tt, dev); bist_bench fails (1 failure, dev) | CI, westandby configuration |
+| planted faults (circuit: the cell's read access widened in its schematic; logic: a read clamped by retention taken as done) | caught | model_swing fails; bist_bench fails | CI, westandby configuration |
 
-Read access at ss 1.08 V 0 C, split along the read of Q0 (dev probe of macro_access_fast on the
-extracted column; reading 0, the slower): CLK to the latch pulse P 0.32 ns, P to BUSY 0.66, BUSY to
-ACT (dummy decode) 0.59, ACT to WL1 0.42, DWL to SAE (FAST tap) 0.62, SAE to OUTB (decision,
-set/reset stage and the keeper PMOS) 0.71, OUTB to Q 0.09 ns; reading 1 the amplifier's share is
-0.51 ns and OUTB to Q 0.11 ns. The plan's 2.2 ns aim is not reached: the control path alone takes
-2.0 ns before the wordline rises.
+The plan's 2.2 ns aim for the read access is not reached. No target yet splits the access along
+its path (CLK to the latch pulse, busy, ACT, the wordline, the tap, the amplifier and Q), which the
+read's next work needs (G1 in doc/design_review.rst).
 
 Crossings (`make crossings`, doc/crossings.md, outside CI): column_read, blr_bias, rowdec_check,
 wake and read_mc meet their rows at sf and fs (both supply ends, 0 and 85 C), slow-cold, fast-hot
@@ -97,7 +94,7 @@ macro_access_fast at tt with trtol and the largest step halved on the extracted 
 | macro_fast (6) | 0.3 us start, 64 accesses | 31-36 min each | CI of f215e51 |
 | macro_ret (3) | 0.3 us start, 32 accesses, 0.4 ms in RET | 25-27 min (tt, ss), 48 min (ff) | CI of f215e51 |
 | macro_access_fast (2), macro_access_low (2), macro_power (1), wake (3) | 0.3-0.7 us | 5-10 min each | CI of b3a38ef |
-| model_agree (3, and 3 more under the planted fault) | block runs and four slice reads | 67-102 s each | CI of f215e51, dev |
+| model_agree (3, and 3 more under the planted fault) | block runs and four slice reads | not recorded | - |
 | bist_flow | the OpenROAD flow and two timing runs | 103 s | CI of f215e51 |
 | macro_access_fast alone at tt, one thread | 0.3 us start, 8 accesses | 6.6 min | make step-check |
 | macro_low (not in CI) | 0.3 us start, 64 accesses at 25 MHz | 36-41 min each, beside 8 to 10 other runs | dev, `make low` and the same bench at tt, ss and ff |
@@ -109,7 +106,7 @@ the crossings beside it. CPU time was not measured. The longest run is macro_ret
 ends 48 min into the sign-off. That is inside the 60 min budget only because the LOW march (seven
 runs) and the retention data passes (three) stay out of CI (signoff/pending: func_low, ret_data,
 ci_time). A LOW march costs about as much as a FAST one, and the nineteen long runs would need at
-least three rounds of 31-48 min on eight cores. Device evaluation is about 90% of every run. The
+least three rounds of 31-48 min on eight cores. Device evaluation takes most of every run. The
 step control was tried looser three ways and recorded (doc/failures.md): a larger trtol and a
 tenfold chgtol both broke the runs or their reads. The levers left are fewer periphery devices
 (36 in each write driver, 440 in the 22 kit latches) and fewer events per access.
@@ -141,11 +138,13 @@ Others:
 | `make crossings` | each block's shortest bench at the crossings (doc/crossings.md) |
 | `make layout` | draws the column slice (layout/column.tcl, Magic) into build/layout/column.gds |
 | `make kitrules` | LU.b and wide-line spacing measured on the slice (layout/kitrules.py; in CI) |
+| `make dbl-line` | DBL's line across the other columns from the slice's extraction (benches/dbl_line.inc, which column_read and read_mc include) |
 | `make layout-png` | the slice's picture, doc/img/column_layout.png |
 | `make rowdec-check` | decoder, wordline drivers and taps (doc/rowdec.md) |
-| `make model-records` | the model's records outside CI: swing, bit-error rate and leakage curve (doc/model.md, doc/runs/, doc/img/) |
+| `make model-records` | the model's records outside CI: swing, bit-error rate and leakage curve, whose markers it reads from the macro_ret run that `make signoff` leaves (doc/model.md, doc/runs/, doc/img/) |
 | `make butterfly` | the read butterfly for the datasheet (doc/img/butterfly.png) |
 | `make ret-data` | the retention data passes at tt, ss and ff (kept out of CI for time) |
+| `make wake-low` | the wake in LOW mode at ss 0.95 V (0 and 85 C) and ff 1.05 V 85 C, for the datasheet (doc/runs/wake_low.txt) |
 
 CI is `.ci/run`.
 

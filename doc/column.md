@@ -148,7 +148,7 @@ Wiring capacitance of the extraction (capacitance only, Magic), per column:
 |---|---|---|
 | BLL | 22.1 | 8 |
 | BLR | 12.9 | 8 |
-| DBL line across the column | 4.3 | 0.8 (21 fF over 16 columns, in refcol) |
+| DBL line across the column | 4.4 | 0.8 (21 fF over 16 columns, in refcol) |
 | SAE, WEN, ISO | 4.7, 4.5, 6.0 | 1.25 each (20 fF over 16 columns) |
 | each WL1, WL2 | 2.2 | 0.6 (10 fF over 16 columns) |
 | amplifier Di, Dr | 8.5, 6.9 | none |
@@ -181,8 +181,8 @@ The column writes 1 to cell 0 through the write driver, reads it, writes 0 and r
 fifteen cells are preset to 0 with .ic, the worst leakage onto BLL while reading 1. The output
 latch starts with OUTB high, so the read of 1 must flip it. Fifteen more sense amplifiers
 (schematic) have their REF on DBL and their IN on BLL-like nodes, which read 0 and 1 in turn
-through one cell each on WL1_0, and DBL carries the line across the fifteen other columns (65 fF)
-besides refcol.
+through one cell each on WL1_0, and DBL carries the line across the fifteen other columns besides
+refcol (66.03 fF in benches/dbl_line.inc, which `make dbl-line` writes from the extraction).
 
 The table comes from CI's run of the column's own configuration (`signoff run
 signoff/column.toml` in `.ci/run` on a clean clone of b3a38ef): the extracted column, the rest of

@@ -70,13 +70,8 @@ WE, A and D at the CLK fall before the sampling edge. Q drives one kit input.
 | read access t_access at 85 C | 3.387 ns | 8.291 ns | ss, same supplies | extracted, CI |
 | read access t_access, typical | 2.00 ns | - | tt, 1.2 V, 27 C | extracted, `make step-check` |
 | t_wake, RET fall to first access | 150 ns | 150 ns | datasheet value used by every bench | - |
-| wake, measured (VDDP within 5% and isolation released) | 45.9 / 65.1 / 40.4 ns | 100.2 ns at ss 0.95 V 85 C | tt 1.2 V 27 C / ss 1.08 V 0 C / ff 1.32 V 85 C | extracted, CI (FAST); schematic, doc/control.md (LOW) |
-| inrush while waking, peak | 1.40 / 0.91 / 1.63 mA | 0.43-0.95 mA | same corners | extracted, CI; schematic (LOW) |
-
-The read access at ss 1.08 V 0 C splits as follows along the read of Q0 (extracted, development
-probe of macro_access_fast): CLK to the latch pulse 0.32 ns, pulse to busy 0.66 ns, busy to ACT
-0.59 ns, ACT to WL1 0.42 ns, dummy wordline to sense enable 0.62 ns, sense enable to the
-amplifier's output 0.71 ns, output to Q 0.09 ns.
+| wake, measured (VDDP within 5% and isolation released) | 45.9 / 65.1 / 40.4 ns | 100.3 ns at ss 0.95 V 85 C | tt 1.2 V 27 C / ss 1.08 V 0 C / ff 1.32 V 85 C (FAST); ss 0.95 V 0 and 85 C, ff 1.05 V 85 C (LOW) | extracted, CI (FAST); extracted, `make wake-low`, doc/runs/wake_low.txt (LOW) |
+| inrush while waking, peak | 1.40 / 0.91 / 1.63 mA | 0.50-1.01 mA | same corners | extracted, CI (FAST); extracted, `make wake-low` (LOW) |
 
 **RET against CLK.** RET may change at any time. A write whose CLK edge comes shortly before RET
 rises does not start, and the word keeps its old data; one whose edge comes earlier completes,
@@ -99,7 +94,8 @@ between 0.35 and 0.4 ns at tt 1.2 V 27 C and between 0.5 and 1 ns at ss 1.08 V 0
 
 The curve is the model's (doc/model.md): each always-on block simulated at five temperatures
 with VDDP at 0 V and summed, an upper bound of the macro's figure (make model-records, doc/runs/
-leak_blocks.csv). The markers are macro_ret's whole-macro figures on the extracted slice in CI.
+leak_blocks.csv). The markers are macro_ret's whole-macro figures on the extracted slice, which
+`make model-records` reads from the run that `make signoff` leaves (in the plot as committed, CI's).
 
 | temperature | 0 C | 27 C | 45 C | 65 C | 85 C |
 |---|---|---|---|---|---|
@@ -140,9 +136,9 @@ carries the read load.
 ### Swing at sense enable and bit-error rate
 
 The model (doc/model.md) gives the BLL swing at sense enable reading 0 within 6.1% of the extracted
-slice at every corner in FAST and within 0.4% in LOW, where the bitline empties before the tap
-ends. From the swing and its spread, dV_ref, the kick imbalance and the amplifier's offset it
-gives the bit-error rate of one read (`make model-records`, doc/runs/ber_points.csv):
+slice at every corner in FAST and within 0.4% in LOW (CI, model_agree), where the bitline empties
+before the tap ends. From the swing and its spread, dV_ref, the kick imbalance and the amplifier's
+offset it gives the bit-error rate of one read (`make model-records`, doc/runs/ber_points.csv):
 
 | mode | binding corner | margin reading 0 / 1 | bit-error rate | source |
 |---|---|---|---|---|
@@ -155,8 +151,8 @@ gives the bit-error rate of one read (`make model-records`, doc/runs/ber_points.
 
 | item | value | source |
 |---|---|---|
-| column slice (16 cells, precharge, write driver, sense amplifier, Q stage) | 4.8 x 105.39 um, 505.9 um2 | layout/column.tcl |
-| cell8t | 4.8 x 2.54 um, 12.2 um2 | layout/cell8t.tcl |
+| column slice (16 cells, precharge, write driver, sense amplifier, Q stage) | 4.8 x 105.39 um, 505.9 um2 | layout/column.tcl (`make layout`), area from CI's column configuration |
+| cell8t | 4.8 x 2.54 um, 12.2 um2 | layout/cell8t.tcl (`make layout`) |
 
 ![The column slice, turned on its side](img/column_layout.png)
 

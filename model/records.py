@@ -137,7 +137,8 @@ def macro_ret_points(folder):
         sources.add(macro_ret_source(os.path.join(run, "cells.spice")))
         points.append((corner, temp, leak))
     if len(sources) > 1:
-        raise MacroRetError(f"{folder}: the corners simulated different columns ({sorted(sources)})")
+        raise MacroRetError(f"{folder}: the corners simulated different columns "
+                            f"({sorted(sources)})")
     return points, sources.pop()
 
 

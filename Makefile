@@ -324,3 +324,37 @@ wake-low-report:
 	  done; } > doc/runs/wake_low.txt
 	cat doc/runs/wake_low.txt
 	@if [ $$(grep -c 'wake_ok 1 ' doc/runs/wake_low.txt) -ne 3 ]; then echo "wake-low: a run has no figures or did not wake right"; exit 1; fi
+
+# The benches whose inputs are derived from the design (blr_bias's divider current, DBL's line in
+# column_read, read_mc and model_agree) at BASE, exported into build/, and at the work tree, two
+# runs at a time: blr_bias at tt, ss and ff, column_read in both configurations, read_mc (no
+# mismatch) and model_agree at tt. doc/runs/compare_runs.txt keeps the figures that moved.
+BASE ?= 7cbdf0d
+COMPARE := build/compare
+COMPARE_RUNS := \
+  "blr_bias signoff/westandby.toml blr_bias --corner tt,ss,ff -j 1" \
+  "column_read_column signoff/column.toml column_read --corner tt -j 1" \
+  "column_read_westandby signoff/westandby.toml column_read --corner tt -j 1" \
+  "read_mc signoff/westandby.toml read_mc --corner tt --samples 0 -j 1" \
+  "model_agree signoff/westandby.toml model_agree --corner tt -j 1"
+.PHONY: compare-runs compare-runs-report
+compare-runs: netlists layout
+	@rm -rf $(COMPARE) && mkdir -p $(COMPARE)/base $(COMPARE)/work
+	git archive $(BASE) | tar -x -C $(COMPARE)/base
+	$(MAKE) -C $(COMPARE)/base netlists layout > $(COMPARE)/base.txt 2>&1 || { tail $(COMPARE)/base.txt; exit 1; }
+	@set -e; for r in $(COMPARE_RUNS); do \
+	  set -- $$r; name=$$1; shift; \
+	  echo "$$name at $(BASE) and in the work tree: signoff sim $$*"; \
+	  (cd $(COMPARE)/base && signoff sim "$$@" --out out/$$name > out_$$name.txt 2>&1) & base=$$!; \
+	  signoff sim "$$@" --out $(COMPARE)/work/$$name > $(COMPARE)/work_$$name.txt 2>&1 & work=$$!; \
+	  wait $$base || { echo "$$name failed at $(BASE): $(COMPARE)/base/out_$$name.txt"; exit 1; }; \
+	  wait $$work || { echo "$$name failed in the work tree: $(COMPARE)/work_$$name.txt"; exit 1; }; \
+	done
+	$(MAKE) compare-runs-report
+
+compare-runs-report:
+	@mkdir -p doc/runs
+	$(PYTHON) benches/compare_runs.py $(COMPARE)/base/out $(COMPARE)/work \
+	  --title "make compare-runs: $(BASE) against the work tree at $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- benches design || echo ' with changes'); blr_bias at tt, ss and ff, the others at tt; the extracted column with the other blocks on their schematics" \
+	  > doc/runs/compare_runs.txt
+	cat doc/runs/compare_runs.txt

@@ -144,6 +144,7 @@ Others:
 | `make model-records` | the model's records outside CI: swing, bit-error rate and leakage curve, whose markers it reads from the macro_ret run that `make signoff` leaves (doc/model.md, doc/runs/, doc/img/) |
 | `make butterfly` | the read butterfly for the datasheet (doc/img/butterfly.png) |
 | `make ret-data` | the retention data passes at tt, ss and ff (kept out of CI for time) |
+| `make compare-runs` | the benches whose inputs are derived from the design and extraction, at a BASE commit and in the work tree (doc/runs/compare_runs.txt) |
 | `make wake-low` | the wake in LOW mode at ss 0.95 V (0 and 85 C) and ff 1.05 V 85 C, for the datasheet (doc/runs/wake_low.txt) |
 
 CI is `.ci/run`.

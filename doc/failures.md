@@ -278,3 +278,8 @@ The first design above was replaced: its isolated pair gates floated through the
 - **The model read 6.7% high in FAST at tt** in its first form, which started BLL at VDD. Cause:
   the precharge device's gate edge lifts BLL 9-12 mV above VDD as it turns off. Fix: V_pre taken
   from the C_BL run before its current starts; 4.4%.
+- **DBL's line across the other columns was typed into three decks** as 65 fF (4.3 fF a column, from
+  the slice as first drawn); the slice redrawn for the Q stage carries 4.402 fF, so the decks ran
+  1 fF light. Cause: a figure copied from one extraction outlives the layout. Fix:
+  benches/dbl_line.inc, written from the extraction by `make dbl-line`, and model_agree compares it
+  with its own run's extraction; dV_ref at SAE moved by 0.2% (doc/runs/compare_runs.txt).

@@ -9,7 +9,8 @@ header turn-on, FAST tap and dummy decode), held by a reviewer given only the sp
 the changed plan. L1 and L2 were found once the drawn column went into every bench, and V9-V13
 come from the review of plan change v5 (the amplifier's output and the Q stage), again by a
 reviewer given only the specification and the change. P1-P7 are the lesser findings of the plan
-review.
+review. G1-G10 come from the review of the landed macro (commit 7cbdf0d), which read its netlists,
+benches, model and documents and reran its CI.
 
 Each figure in the result column names its run. "CI of X" means `.ci/run` on a clean clone of
 commit X (`signoff run` of signoff/column.toml and signoff/westandby.toml), and "CI" alone the
@@ -336,3 +337,73 @@ are from the schematic. A failing case gives the figures of the run that found i
      - the header's gate ramped (F1); the model's swing spread is t_tap I_rd / C_BL x sigma_I/I, with sigma_I/I from 40 mismatch samples of the cell (model/swing.py)
      - wake (CI); make model-records (cell_iread, doc/runs/ber_points.csv)
      - i_peak 0.91-1.63 mA (CI of d6f4e9d); sigma_I/I in ber_points.csv
+   * - G1
+     - The read access passes because the control nets carry no wire (review of the landed macro)
+     - t_access_fast 3.457 ns at ss 1.08 V 0 C against 3.5 ns (CI) with no wire load on P, BUSY, ACT, AL0-AL3, SPD, RD, DONE or the Q pins, and the comment on P's buffer counts wire that is not placed; with wire estimates on those nets the control path is slower and the access goes past the limit (the review's deck of ctrl, rowdec and sae_delay)
+     - serious
+     - open: next work. A floorplan gives every net between blocks its wire estimate, and the control path and the amplifier are made faster until the access meets 3.15 ns (10% margin)
+     - macro_access_fast at ss 0 and 85 C with the wire loads; the access split along its path in the README
+     - open
+   * - G2
+     - A write ends in the wrong order (review of the landed macro)
+     - after a write the precharge turns on before the wordlines fall and before the write driver is off, so it fights the driver and then drives BLL alone while both wordlines still connect it to the cell (the review's probe of macro_access_fast at ss 1.08 V 0 C); writing 0 where the cell is slow (sf, low supply, mismatch) this can undo the write. No data was lost in the runs made, all nominal
+     - serious
+     - open: next work. The wordlines fall first, then WEN, then the precharge turns on (timed from DWL or ACTB, not from BUSY)
+     - a short bench that prints the order of the wordlines, WEN and PCB at every corner; the write row of G10 for its effect
+     - open
+   * - G3
+     - The model's LOW swing cannot miss (review of the landed macro)
+     - in LOW the bitline empties before the tap ends, so model_swing reads 0.31 / 0.37 / 0.17% at tt / ss / ff (CI) whatever the read current; in FAST the model's swing is above the slice's at every corner (doc/model.md, `make model-records`), so its bit-error rates are optimistic
+     - serious
+     - open: next work. The LOW tap set by the swing the read needs (BLL well short of empty at SAE), and the FAST error found at its cause
+     - model_agree in both modes; read_mc_low 40 of 40
+     - open (signoff/pending: low_tap)
+   * - G4
+     - No planted circuit fault shows that a transistor bench can fail (review of the landed macro)
+     - the planted circuit faults are caught by LVS (the cell's NL and AR swapped) or by the model only because it fits on the schematic cell while the slice is drawn (AR widened); a slip made in schematic and layout alike, or in a SPICE level above the leaves, is caught by no fault shown
+     - serious
+     - open: next work. A circuit fault in a level above the leaves, caught by a short transistor bench
+     - its [[fault]] entry in CI
+     - open
+   * - G5
+     - The LOW march and the data passes run outside CI (review of the landed macro)
+     - func_low is pending and macro_ret_data runs outside CI, so in CI ret_hold stores only zeros, which Q's isolation forces anyway: a macro that loses stored ones in retention passes CI (case C1 again)
+     - serious
+     - cheaper whole-macro runs, the data passes in macro_ret, every march in CI
+     - CI: func_low, func_low_0v9 and ret_hold (zeros, checkerboard, inverse) judged in signoff/westandby.toml; .ci/run's wall and CPU time
+     - to be filled from CI's run
+   * - G6
+     - The controller fails a clean memory when RET is short (review of the landed macro)
+     - RET pulses of one or two cycles during the march make the march C- controller fail a memory without a fault (a bench kept outside the project); by reading rtl/march_bist.sv, after a lost operation the controller replays from it although the operations issued after it completed, so a replayed read sees data that a later write changed
+     - serious
+     - open: next work. A replay that cannot re-read changed data, or no operation sent until RET is known
+     - bist_sim with RET pulses of one, two and more cycles and RET at a CLK edge
+     - open (signoff/pending: bist_ret_timing)
+   * - G7
+     - Figures from runs that no target repeats (review of the landed macro)
+     - the LOW march at ss and ff and at 1.05 V, and the data passes, were stated in the README, the datasheet and this table from development runs, while `make low` runs only tt at 0.95 V and doc/runs/ holds no record of them; other figures named a development run or none
+     - lesser
+     - every figure in the README, the datasheet and this table names a committed run or the make target that makes it; figures that no target repeats were taken out (the access split along its path, the planted faults' margins, model_agree's time in CI), and the wake in LOW is repeated by `make wake-low` (doc/runs/wake_low.txt); the LOW march and data-pass figures come from CI once G5 is closed
+     - tests/test_doc_runs.py (`make test`): every make target and doc/runs/ or doc/img/ file that the three documents name exists, every row of the README's results table names CI, a make target or a doc/runs/ record, and only the LOW march and data-pass rows name runs outside CI and its targets
+     - the test passes; the LOW march and data-pass figures wait on CI (G5)
+   * - G8
+     - The datasheet promises RET at any time (review of the landed macro)
+     - ret_edge swept eight points across a write only; at ss the boundary lies between 0.5 and 1 ns with no point inside (doc/runs/ret_edge.txt), and RET across a read was never simulated
+     - serious
+     - open: next work. Sweep RET across a read and a write at every corner, or narrow the claim
+     - make ret-edge, recorded in doc/runs/ret_edge.txt
+     - open
+   * - G9
+     - Figures typed in (review of the landed macro)
+     - model/records.py typed in macro_ret's leakage and plotted it as the CI run; blr_bias.sp read i_divider_na through a hand copy of R10; DBL's 65 fF across the other columns was typed into column_read, read_mc and model_agree's slice; this table gave figures of CI of 665a22d as CI
+     - lesser
+     - records.py reads leak_ua and the temperature from a macro_ret run folder (the one `make signoff` leaves, or --macro-ret) and stops on a missing run or a garbled or missing figure; blr_bias reads the current inside the block's own R10; benches/dbl_line.inc, written by `make dbl-line` from the extraction, gives column_read and read_mc DBL's line, and model_agree takes the line from its own netlist and fails if the include differs from it by more than 1%; this table's figures name their runs
+     - tests/test_records.py and tests/test_dbl_line.py (`make test`); `make compare-runs` (doc/runs/compare_runs.txt): blr_bias at tt, ss and ff, and column_read (both configurations), read_mc and model_agree at tt, at 7cbdf0d and with the figures derived
+     - the tests pass; i_divider_na unchanged within 0.001% at tt, ss and ff (67.27, 41.64 and 122.64 nA), the replica having matched R10. DBL's line is 66.03 fF (4.402 fF a column in this layout's extraction) where 65 fF was typed, so dV_ref at SAE reads 0.2% lower (73.28 to 73.11 mV in column_read at tt 0.95 V) and margin1 0.2% lower in column_read, read_mc and model_agree, every read right and the disturbance and swings unchanged. The committed leakage plot (doc/img/leak_vs_temp.png) dates from before the change, and `make model-records` remakes it from a macro_ret run
+   * - G10
+     - No bench shows a write finishing inside its wordline pulse (review of the landed macro)
+     - in column_read at ss 0.95 V 0 C (the bench's own write timing) neither write has flipped the cell when the wordlines fall, and the outcome is left to a race of the two PMOS that mismatch can turn (the review's probe of column_read); cell_margins' static write margin does not see it
+     - serious until shown
+     - open: next work. None needed in the circuit if the macro's own write pulse flips the cell in time
+     - a write of 1 and of 0 with the macro's write timing at the binding corner (sf, 0.95 V LOW and 1.08 V FAST, 0 C), 40 mismatch samples, each cell crossed over before its wordlines fall
+     - open

@@ -121,7 +121,7 @@ klayout) and the IHP SG13G2 kit under `$PDK_ROOT`. Only a `signoff run` whose la
 signoff/pending.
 
     make tt        # set up (netlist the leaf cells, draw the slice) and run the main job: the whole macro at typical
-    make test      # the tests (pytest: margin extraction, model, layout rules, crossings table)
+    make test      # the tests (pytest: margins, the model and its records, layout rules, documents)
 
 Others:
 

@@ -266,10 +266,13 @@ butterfly: netlists
 # The model's records, outside CI (doc/runs/, doc/img/): model_agree at tt, ss and ff and over each
 # mode's supply at tt; the cell's read current and the amplifier's offset, 40 samples at each
 # corner's FAST and LOW supply; then the leakage curve by block (benches/leak_blocks.sp on the
-# extracted column that the first run leaves), the bit-error rates and the swing plot.
+# extracted column that the first run leaves), the bit-error rates and the swing plot. The leakage
+# plot's markers are macro_ret's figures, read from MACRO_RET_RUN (what `make signoff` leaves).
 RECORDS := build/records
+MACRO_RET_RUN ?= build/signoff/westandby/spec/macro_ret
 .PHONY: model-records
 model-records: netlists layout
+	@test -d $(MACRO_RET_RUN) || { echo "no macro_ret run in $(MACRO_RET_RUN) (make signoff, or set MACRO_RET_RUN)"; exit 1; }
 	@rm -rf $(RECORDS) && mkdir -p $(RECORDS)
 	@{ $(DEV_CONFIG_HEAD); \
 	   printf '[[bench]]\nname = "cell_iread"\ndeck = "benches/cell_iread.sp"\n'; \
@@ -283,6 +286,75 @@ model-records: netlists layout
 	signoff sim $(RECORDS)/records.toml sa_offset --corner tt --at vdd=1.2,1.0 --samples 40 -j 3 --out $(RECORDS)/offset_tt
 	signoff sim $(RECORDS)/records.toml sa_offset --corner ss --at vdd=1.08,0.95 --samples 40 -j 3 --out $(RECORDS)/offset_ss
 	signoff sim $(RECORDS)/records.toml sa_offset --corner ff --at vdd=1.32,1.05 --samples 40 -j 3 --out $(RECORDS)/offset_ff
-	$(PYTHON) model/records.py leak --column extracted --extracted $(RECORDS)/agree/netlists/column.spice --jobs 3
+	$(PYTHON) model/records.py leak --column extracted --extracted $(RECORDS)/agree/netlists/column.spice \
+	  --macro-ret $(MACRO_RET_RUN) --jobs 3
 	$(PYTHON) model/records.py ber
 	$(PYTHON) model/records.py swing
+
+# ---- DBL's line across the other columns
+
+# benches/dbl_line.inc (committed, generated): DBL's wiring in the drawn column's extraction times
+# the fifteen other columns, for column_read and read_mc. Rerun after the slice's layout changes;
+# model_agree compares the include with its own run's extraction and fails on a stale one.
+.PHONY: dbl-line
+dbl-line: netlists layout
+	signoff extract signoff/column.toml column
+	$(PYTHON) benches/dbl_line.py build/extracted/column.spice benches/dbl_line.inc
+
+# ---- document figures outside CI
+
+# The wake in LOW mode for the datasheet: benches/wake.sp (LOW below 1.07 V) at ss 0.95 V, 0 and
+# 85 C, and ff 1.05 V 85 C, the extracted column with the other blocks on their schematics.
+# doc/runs/wake_low.txt keeps each run's figures.
+WAKE_LOW := build/wake_low
+.PHONY: wake-low wake-low-report
+wake-low: netlists layout
+	@rm -rf $(WAKE_LOW) && mkdir -p $(WAKE_LOW)
+	-signoff sim signoff/westandby.toml wake --corner ss --at vdd=0.95 --at temp=0,85 -j 2 --out $(WAKE_LOW)/ss > $(WAKE_LOW)/ss.txt 2>&1
+	-signoff sim signoff/westandby.toml wake --corner ff --at vdd=1.05 --out $(WAKE_LOW)/ff > $(WAKE_LOW)/ff.txt 2>&1
+	$(MAKE) wake-low-report
+
+wake-low-report:
+	@mkdir -p doc/runs
+	@runs=$$(ls -d $(WAKE_LOW)/*/spec/wake/*/ 2>/dev/null | wc -l); \
+	  if [ "$$runs" -ne 3 ]; then echo "wake-low: $$runs runs in $(WAKE_LOW), 3 expected"; exit 1; fi
+	@{ echo "# make wake-low: benches/wake.sp in LOW mode, ss 0.95 V at 0 and 85 C, ff 1.05 V 85 C; the extracted column, the other blocks on their schematics"; \
+	  for d in $(WAKE_LOW)/*/spec/wake/*/; do \
+	    echo "$$(basename $$d): $$(grep -hE '^(i_peak_ma|t_vddp_ns|t_iso_ns|t_wake_ns|wake_ok) = ' $$d/run.log | awk '{printf "%s %g  ", $$1, $$3}')"; \
+	  done; } > doc/runs/wake_low.txt
+	cat doc/runs/wake_low.txt
+	@if [ $$(grep -c 'wake_ok 1 ' doc/runs/wake_low.txt) -ne 3 ]; then echo "wake-low: a run has no figures or did not wake right"; exit 1; fi
+
+# The benches whose inputs are derived from the design (blr_bias's divider current, DBL's line in
+# column_read, read_mc and model_agree) at BASE, exported into build/, and at the work tree, two
+# runs at a time: blr_bias at tt, ss and ff, column_read in both configurations, read_mc (no
+# mismatch) and model_agree at tt. doc/runs/compare_runs.txt keeps the figures that moved.
+BASE ?= 7cbdf0d
+COMPARE := build/compare
+COMPARE_RUNS := \
+  "blr_bias signoff/westandby.toml blr_bias --corner tt,ss,ff -j 1" \
+  "column_read_column signoff/column.toml column_read --corner tt -j 1" \
+  "column_read_westandby signoff/westandby.toml column_read --corner tt -j 1" \
+  "read_mc signoff/westandby.toml read_mc --corner tt --samples 0 -j 1" \
+  "model_agree signoff/westandby.toml model_agree --corner tt -j 1"
+.PHONY: compare-runs compare-runs-report
+compare-runs: netlists layout
+	@rm -rf $(COMPARE) && mkdir -p $(COMPARE)/base $(COMPARE)/work
+	git archive $(BASE) | tar -x -C $(COMPARE)/base
+	$(MAKE) -C $(COMPARE)/base netlists layout > $(COMPARE)/base.txt 2>&1 || { tail $(COMPARE)/base.txt; exit 1; }
+	@set -e; for r in $(COMPARE_RUNS); do \
+	  set -- $$r; name=$$1; shift; \
+	  echo "$$name at $(BASE) and in the work tree: signoff sim $$*"; \
+	  (cd $(COMPARE)/base && signoff sim "$$@" --out out/$$name > out_$$name.txt 2>&1) & base=$$!; \
+	  signoff sim "$$@" --out $(COMPARE)/work/$$name > $(COMPARE)/work_$$name.txt 2>&1 & work=$$!; \
+	  wait $$base || { echo "$$name failed at $(BASE): $(COMPARE)/base/out_$$name.txt"; exit 1; }; \
+	  wait $$work || { echo "$$name failed in the work tree: $(COMPARE)/work_$$name.txt"; exit 1; }; \
+	done
+	$(MAKE) compare-runs-report
+
+compare-runs-report:
+	@mkdir -p doc/runs
+	$(PYTHON) benches/compare_runs.py $(COMPARE)/base/out $(COMPARE)/work \
+	  --title "make compare-runs: $(BASE) against the work tree at $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- benches design || echo ' with changes'); blr_bias at tt, ss and ff, the others at tt; the extracted column with the other blocks on their schematics" \
+	  > doc/runs/compare_runs.txt
+	cat doc/runs/compare_runs.txt

@@ -9,10 +9,14 @@ header turn-on, FAST tap and dummy decode), held by a reviewer given only the sp
 the changed plan. L1 and L2 were found once the drawn column went into every bench, and V9-V13
 come from the review of plan change v5 (the amplifier's output and the Q stage), again by a
 reviewer given only the specification and the change. P1-P7 are the lesser findings of the plan
-review. Rows up to V8 give figures from the
-schematic; L1, L2 and V9-V13 from the extracted column with the other blocks on their schematics.
-"CI" means `signoff run signoff/westandby.toml` in `.ci/run` on a clean clone of the commit that
-holds this table.
+review. G1-G10 come from the review of the landed macro (commit 7cbdf0d), which read its netlists,
+benches, model and documents and reran its CI.
+
+Each figure in the result column names its run. "CI of X" means `.ci/run` on a clean clone of
+commit X (`signoff run` of signoff/column.toml and signoff/westandby.toml), and "CI" alone the
+latest such run, that of f215e51, whose figures the README gives: the extracted column with the
+other blocks on their schematics. CI of 665a22d ran before the column was drawn, so its figures
+are from the schematic. A failing case gives the figures of the run that found it.
 
 .. list-table::
    :header-rows: 1
@@ -31,28 +35,28 @@ holds this table.
      - serious
      - first cut: PMOS switches isolating IN and REF. Second design (F3): inputs straight on the pair, CBALANCE on REF so each amplifier's share of DBL equals BLL's own load, and the kick lands alike on both inputs
      - column_read (sixteen amplifiers on DBL, mixed data) at every corner; read_mc with 40 samples at ss in both modes; macro_access_fast/_low read the solid words 0x0000 and 0xFFFF; model_agree prints the BLL and DBL dips with all sixteen amplifiers firing, and the model charges the imbalance to reading 0
-     - column_read reads right at every corner and supply; on the extracted column DBL dips 43-103 mV more than BLL as the amplifiers fire (model_agree, reading 1, both modes at tt, ss and ff), which the model charges to reading 0 (doc/model.md) and signoff/pending keeps open (kick_balance); read_mc FAST 40 of 40 at ss (CI); the access benches read 0xFFFF and 0x0000 right at ss 0 and 85 C in both modes (CI)
+     - column_read reads right at every corner and supply; on the extracted column DBL dips 43-103 mV more than BLL as the amplifiers fire (model_agree, reading 1, both modes at tt, ss and ff, `make model-records`, doc/runs/ber_points.csv), which the model charges to reading 0 (doc/model.md) and signoff/pending keeps open (kick_balance); read_mc FAST 40 of 40 at ss (CI); the access benches read 0xFFFF and 0x0000 right at ss 0 and 85 C in both modes (CI)
    * - R2
      - Half-rate DBL collapses in LOW
      - LOW, ss 0.95 V, read 0 with a long tap
      - serious
      - DBL steps a fixed dV_ref by charge sharing from CREF at DWL (refcol)
      - macro_access_low at ss 0.95 V (CI); macro_low at every corner (dev, outside CI); column_read margins; read_mc LOW
-     - macro_access_low at ss 0.95 V reads right at 0 and 85 C (8.84 / 8.02 ns, CI); macro_low on the extracted column 512 of 512 at tt, ss and ff, each at 0.95 and 1.05 V (dev, outside CI); read_mc LOW at ss 0.95 V 40 of 40 (worst margins 78.2 mV reading 1, 998.4 mV reading 0, CI); dV_ref at SAE is below the planned 80 mV in LOW (V2)
+     - macro_access_low at ss 0.95 V reads right at 0 and 85 C (9.119 / 8.291 ns, CI); macro_low on the extracted column 512 of 512 at tt, ss and ff, each at 0.95 and 1.05 V (dev, outside CI); read_mc LOW at ss 0.95 V 40 of 40 (worst margins 78.0 mV reading 1, 976.8 mV reading 0, CI); dV_ref at SAE is below the planned 80 mV in LOW (V2)
    * - R3
      - Write-driver gates and Q not isolated in RET
      - macro_ret at ff 1.32 V 85 C with VDDP floating
      - serious
      - ISO / ISOB clamps from VDD on every VDDP-driven gate of a device on a live net; Q = NOR(not OUT, ISO). PCB's own clamp added (finding S1)
      - macro_ret prints VDDP and the write drivers' pull-down gates beside leak_ua
-     - macro_ret (CI): at ff 1.32 V 85 C VDDP settles at 57 mV and the write drivers' pull-down gates at 2 uV; at tt and ss VDDP sits at 0.45 and 0.71 V; data read back 256 of 256 at every corner
+     - macro_ret (CI): at ff 1.32 V 85 C VDDP settles at 56 mV, and the data read back 256 of 256 at every corner. On the schematic (CI of 665a22d) the write drivers' pull-down gates sat at 2 uV at ff, and VDDP at 0.45 and 0.71 V at tt and ss
    * - R4
      - Retention budget on the wrong blocks
      - leak_ret at ff 1.32 V 85 C
      - serious
      - off-current sweep first (make ioff, doc/ioff.md); WL drivers on VDDP with ISO clamps; header two-stacked and sized for average current
      - macro_ret prints the leakage of each block
-     - macro_ret (CI): tt 0.100 uA (BLR bias 0.086, columns 0.010, sequencer 0.002, reference column 0.0015, header 0.0003); ss 0.053 uA; ff 1.32 V 85 C 0.941 uA in all, columns 0.582 uA (0.519 in the first cut, the rise being the new amplifiers' pair gates on BLL), reference column 0.130 uA (0.067 before, the sixteen REF pair gates)
+     - macro_ret (CI): ff 1.32 V 85 C 0.938 uA in all (columns 0.578, BLR bias 0.152, reference column 0.128, sequencer 0.055, header 0.025 uA); tt 0.0999 uA (BLR bias 0.086, columns 0.010); ss 0.0534 uA. The columns and the reference column carry the new amplifiers' pair gates on BLL and DBL
    * - R5
      - Writing 1 with a floating BLL; skewed corners
      - write 1 over 0 at sf 0.95 V 0 C
@@ -115,35 +119,35 @@ holds this table.
      - serious
      - leak_ua printed only when C dV/dt on VDDP and BLR_BIAS is under 1% of the limit
      - macro_ret prints vddp_cdvdt_na and blr_cdvdt_na
-     - macro_ret (CI): VDDP C dV/dt 11.3 nA (tt) and 10.1 nA (ss) against the 15 nA bound, BLR_BIAS under 0.1 nA; leak_ua printed at both; ff 1.32 V 85 C 0.941 uA in all, columns 0.582 uA (0.519 in the first cut, the rise being the new amplifiers' pair gates on BLL), reference column 0.130 uA (0.067 before, the sixteen REF pair gates)
+     - macro_ret (CI): leak_ua printed at tt, ss and ff, so both nets had settled at each; ff 1.32 V 85 C 0.938 uA (R4). On the schematic (CI of 665a22d) VDDP's C dV/dt was 11.3 nA at tt and 10.1 nA at ss against the 15 nA bound, BLR_BIAS's under 0.1 nA
    * - F1
      - The slow corner stops at the header's turn-on
      - macro_fast at ss 1.08 V: 'timestep too small' at 338 ns
      - serious
      - the large header stage gets its own gate, pulled down by a weak NMOS against a 55 fF Miller capacitor to VDDP; ISO waits for a replica timer of that ramp (doc/control.md). A second stop at the array's power-up (gear) is mended by the trapezoidal method
      - wake at every corner (CI: wake_ok, t_wake, wake_inrush); the whole-macro runs at ss
-     - every whole-macro run at ss completes (CI); wake (CI): right at every corner, t_wake 45.8 / 65.1 / 40.4 ns and peak current 1.42 / 0.92 / 1.64 mA at tt / ss 0 C / ff
+     - every whole-macro run at ss completes (CI); wake (CI): right at every corner, t_wake 45.9 / 65.1 / 40.4 ns and peak current 1.40 / 0.91 / 1.63 mA at tt / ss 0 C / ff
    * - F2
      - Read access misses at ss
      - t_access_fast 4.27 ns at ss 1.08 V 85 C
      - serious
      - FAST tap without a capacitor (DWL to SAE 0.47 ns at ss); dummy decode of a NAND2 and an inverter; faster sense amplifier
      - macro_access_fast and macro_access_low at ss 0 and 85 C (CI); the access split from a probed run
-     - t_access_fast 3.315 ns (0 C) and 3.229 ns (85 C) at ss 1.08 V; t_access_low 8.844 / 8.022 ns at ss 0.95 V (CI). Split of the first cut at ss 85 C: CLK to P 0.34, P to BUSY 0.64, BUSY to ACT 0.92, ACT to WL1 0.37, DWL to SAE 1.16, amplifier 0.72, Q 0.20 ns; now DWL to SAE 0.47 and amplifier 0.52 ns (dev); the new split in the whole macro is not measured
+     - t_access_fast 3.457 ns (0 C) and 3.387 ns (85 C) at ss 1.08 V; t_access_low 9.119 / 8.291 ns at ss 0.95 V (CI; on the schematic 3.315 / 3.229 and 8.844 / 8.022 ns, CI of 665a22d). No target splits the access along its path yet (G1)
    * - F3
      - The sense amplifier's pair gates float
      - pair gates follow the common source from 0.95 to 0.45 V at tt 0.95 V
      - serious
      - StrongARM with BLL and DBL straight on the pair gates; pair 8.0/0.30 and latch NMOS 4.0/0.30 for the offset; CBALANCE for the kick
      - sa_offset, 40 samples at every corner (CI row sa_offset_sigma); column_read sense_ps; read_mc
-     - sa_offset sigma 7.78 mV at tt (CI, 40 samples), 6.38 mV at ss and 11.23 mV at ff (dev, 40 samples); decision 518 ps at ss 1.08 V 0 C (dev, column_read)
+     - sa_offset sigma of 40 samples 7.78 mV at tt, 6.36 mV at ss and 11.22 mV at ff (CI); column_read prints the decision time (sense_ps) at every corner (CI, column configuration)
    * - F4
      - Mismatch only on the cell
      - amplifier offset, tap spread and the read under mismatch outside the configuration
      - serious
      - rows of the project's own: sa_offset_sigma (40 samples, every corner) and read_mc_fast / read_mc_low (40 samples, cell, amplifier, DBL and tap together, ss)
      - those rows in CI
-     - read_mc_fast 40 of 40 (CI); read_mc_low 40 of 40 (worst margins 78.2 mV reading 1, 998.4 mV reading 0, CI); sa_offset_sigma met at tt (CI)
+     - read_mc_fast 40 of 40 (CI); read_mc_low 40 of 40 (worst margins 78.0 mV reading 1, 976.8 mV reading 0, CI); sa_offset_sigma met at tt, ss and ff (CI)
    * - F5
      - CI does not fit
      - CI took 82 min without the LOW march
@@ -178,14 +182,14 @@ holds this table.
      - serious
      - an NMOS on ISO from PCB itself to VSS in ctrl
      - macro_ret (CI): data and leakage at every corner
-     - macro_ret (CI): data read back right after retention at tt and ss, ff 256 of 256
+     - macro_ret (CI): data read back right after retention, 256 of 256 at tt, ss and ff
    * - V1
      - Offset referred to the floating lines (review of plan v4)
      - reading 1, LOW at ss 0.95 V: the pair's gate capacitance divides the line signal, so 5 sigma at the line may exceed dV_ref
      - serious
      - none yet: the offset is measured at the amplifier's inputs; read_mc samples the whole chain with real lines
      - read_mc_fast and read_mc_low, 40 samples each (CI)
-     - read_mc FAST 40 of 40 at ss 1.08 V (worst margin at SAE 89.5 mV reading 1); LOW 40 of 40 (worst margins 78.2 mV reading 1, 998.4 mV reading 0, CI); the line-referred offset is not extracted (signoff/pending: sa_line_offset)
+     - read_mc FAST 40 of 40 at ss 1.08 V (worst margin at SAE 88.7 mV reading 1); LOW 40 of 40 (worst margins 78.0 mV reading 1, 976.8 mV reading 0) (CI); the line-referred offset is not extracted (signoff/pending: sa_line_offset)
    * - V2
      - dV_ref below 80 mV in LOW and scaling with VDD (review of plan v4)
      - LOW, ss 0.95 V: dvref 57-68 mV against the planned 80-120 mV
@@ -206,7 +210,7 @@ holds this table.
      - serious
      - none: macro_ret meters the columns' current with the kit's models, gate current included where the model has it
      - macro_ret at ff (CI), leak_col_ua
-     - columns' share of the retention current at tt 0.010 uA and at ss 0.0008 uA (CI); ff 1.32 V 85 C 0.941 uA in all, columns 0.582 uA (0.519 in the first cut, the rise being the new amplifiers' pair gates on BLL), reference column 0.130 uA (0.067 before, the sixteen REF pair gates)
+     - the columns' share of the retention current 0.010 uA at tt, and at ff 1.32 V 85 C 0.578 uA of 0.938 uA in all (CI); at ss 0.0008 uA on the schematic (CI of 665a22d)
    * - V5
      - Race margin of the trimmed dummy decode (review of plan v4)
      - ACTB falling against the old row's select rising at ff and at the sf/fs crossings; an address at the latch's setup limit
@@ -234,21 +238,21 @@ holds this table.
      - lesser
      - as with the wordline drivers, the VDDP PMOS can only pull toward a collapsed VDDP, and the NMOS clamp on ISO holds the net; PCB's reset value is 0, the clamp's own value, so the two never fight. The plan text on input isolation is superseded by doc/column.md
      - macro_ret (CI)
-     - macro_ret (CI): data read back right after retention at tt and ss, ff 256 of 256
+     - macro_ret (CI): data read back right after retention, 256 of 256 at tt, ss and ff
    * - L1
      - The read slows on the extracted slice (found when the drawn column went into every bench)
      - macro_access_fast at ss 1.08 V: 3.791 ns at 0 C and 3.720 ns at 85 C, against 3.5 ns; reading 1, a rising OUT waited 0.28 ns for the 0.3 um keeper PMOS, then the NOR2B's inverter
      - serious
      - estimates that the extraction now holds taken out of rowdec, westandby_sram and refcol; the amplifier's BLL track cut at its IN contact; plan change v5 (review V9-V13): keeper PMOS 0.8 um, setters 1.2 um, OUTB into a kit NOR2_2 as the Q stage, the FAST tap's replica at three times the cell's widths (doc/failures.md lists the attempts)
      - macro_access_fast at ss 0 and 85 C on the extracted slice (CI)
-     - t_access_fast 3.457 ns (0 C) and 3.387 ns (85 C) at ss 1.08 V; t_access_low 9.119 / 8.291 ns at ss 0.95 V (CI of b3a38ef, extracted column)
+     - t_access_fast 3.457 ns (0 C) and 3.387 ns (85 C) at ss 1.08 V; t_access_low 9.119 / 8.291 ns at ss 0.95 V (CI, extracted column; CI of b3a38ef gave the same)
    * - L2
      - The drawn amplifier's drain lanes unequal
      - extraction: Di 8.5 fF of wiring (3.7 fF of it to the DIN track beside its lane) against Dr 6.9 fF
      - lesser
      - DIN taken over the amplifier on Metal4; a VSS shield mirrors the VDDP track beside the Di lane
-     - signoff extract signoff/column.toml column
-     - Di 6.881 fF, Dr 6.935 fF of wiring (helper run of the extraction on this layout)
+     - signoff extract signoff/column.toml column (`make dbl-line` runs it)
+     - Di 6.881 fF, Dr 6.935 fF of wiring in the extraction of this layout
    * - V9
      - Read access not shown at 85 C on the redrawn slice (review of plan change v5)
      - ss 1.08 V 85 C, after redrawing the output stage and the Q stage
@@ -262,7 +266,7 @@ holds this table.
      - serious until shown
      - none in the circuit: the tap is 30 ps shorter and BLL swings about 0.4 V by SAE at ss; read_mc samples the cell, amplifier, DBL and tap together
      - read_mc_fast, 40 samples at ss (CI); read_mc at sf in make crossings
-     - read_mc_fast 40 of 40 at ss 1.08 V 0 C, BLL swing reading 0 at least 319.6 mV against dV_ref 69.1-70.1 mV, worst margin0 251.4 mV (CI of b3a38ef); the crossings' read_mc at sf and fs is in doc/crossings.md
+     - read_mc_fast 40 of 40 at ss 1.08 V 0 C, BLL swing reading 0 at least 319.6 mV against dV_ref 69.1-70.1 mV, worst margin0 251.4 mV (CI); the crossings' read_mc at sf and fs is in doc/crossings.md
    * - V11
      - Sixteen amplifiers kick the shared DBL (review of plan change v5)
      - any read of 0; the reviewer was not given CBALANCE
@@ -276,7 +280,7 @@ holds this table.
      - lesser
      - CREF from 4.2 to 4.6 um for the extracted DBL load; the range stays open (signoff/pending: dvref_range)
      - column_read dvref_mv at every corner (CI, column configuration)
-     - dV_ref at SAE 70.7 mV (ss 0.95 V) to 129.8 mV (ff 1.32 V) on the extracted column; margin1 at least 94.4 mV (dev run of the column configuration)
+     - dV_ref at SAE 70.7 mV (ss 0.95 V) to 129.8 mV (ff 1.32 V) on the extracted column (CI, column configuration), with margin1 printed beside it at every corner
    * - V13
      - Q after waking is undefined until the first read (review of plan change v5)
      - any corner: RET falls, no read yet; the output latch powered up with VDDP and may hold either value
@@ -325,7 +329,7 @@ holds this table.
      - lesser
      - dV_ref sized for the drawn DBL load (CREF 4.6 um, DBLW from the extraction, L1)
      - column_read and model_agree print dV_ref at SAE
-     - dV_ref 70.7-129.8 mV on the extracted column, outside the planned 80-120 mV (signoff/pending: dvref_range)
+     - dV_ref 70.7-129.8 mV on the extracted column (CI, column configuration), outside the planned 80-120 mV (signoff/pending: dvref_range)
    * - P7
      - Header inrush, and the BER model without the cell's read-current spread (lesser finding)
      - wake at every corner; BER from the mean swing alone
@@ -333,3 +337,73 @@ holds this table.
      - the header's gate ramped (F1); the model's swing spread is t_tap I_rd / C_BL x sigma_I/I, with sigma_I/I from 40 mismatch samples of the cell (model/swing.py)
      - wake (CI); make model-records (cell_iread, doc/runs/ber_points.csv)
      - i_peak 0.91-1.63 mA (CI of d6f4e9d); sigma_I/I in ber_points.csv
+   * - G1
+     - The read access passes because the control nets carry no wire (review of the landed macro)
+     - t_access_fast 3.457 ns at ss 1.08 V 0 C against 3.5 ns (CI) with no wire load on P, BUSY, ACT, AL0-AL3, SPD, RD, DONE or the Q pins, and the comment on P's buffer counts wire that is not placed; with wire estimates on those nets the control path is slower and the access goes past the limit (the review's deck of ctrl, rowdec and sae_delay)
+     - serious
+     - open: next work. A floorplan gives every net between blocks its wire estimate, and the control path and the amplifier are made faster until the access meets 3.15 ns (10% margin)
+     - macro_access_fast at ss 0 and 85 C with the wire loads; the access split along its path in the README
+     - open
+   * - G2
+     - A write ends in the wrong order (review of the landed macro)
+     - after a write the precharge turns on before the wordlines fall and before the write driver is off, so it fights the driver and then drives BLL alone while both wordlines still connect it to the cell (the review's probe of macro_access_fast at ss 1.08 V 0 C); writing 0 where the cell is slow (sf, low supply, mismatch) this can undo the write. No data was lost in the runs made, all nominal
+     - serious
+     - open: next work. The wordlines fall first, then WEN, then the precharge turns on (timed from DWL or ACTB, not from BUSY)
+     - a short bench that prints the order of the wordlines, WEN and PCB at every corner; the write row of G10 for its effect
+     - open
+   * - G3
+     - The model's LOW swing cannot miss (review of the landed macro)
+     - in LOW the bitline empties before the tap ends, so model_swing reads 0.31 / 0.37 / 0.17% at tt / ss / ff (CI) whatever the read current; in FAST the model's swing is above the slice's at every corner (doc/model.md, `make model-records`), so its bit-error rates are optimistic
+     - serious
+     - open: next work. The LOW tap set by the swing the read needs (BLL well short of empty at SAE), and the FAST error found at its cause
+     - model_agree in both modes; read_mc_low 40 of 40
+     - open (signoff/pending: low_tap)
+   * - G4
+     - No planted circuit fault shows that a transistor bench can fail (review of the landed macro)
+     - the planted circuit faults are caught by LVS (the cell's NL and AR swapped) or by the model only because it fits on the schematic cell while the slice is drawn (AR widened); a slip made in schematic and layout alike, or in a SPICE level above the leaves, is caught by no fault shown
+     - serious
+     - open: next work. A circuit fault in a level above the leaves, caught by a short transistor bench
+     - its [[fault]] entry in CI
+     - open
+   * - G5
+     - The LOW march and the data passes run outside CI (review of the landed macro)
+     - func_low is pending and macro_ret_data runs outside CI, so in CI ret_hold stores only zeros, which Q's isolation forces anyway: a macro that loses stored ones in retention passes CI (case C1 again)
+     - serious
+     - cheaper whole-macro runs, the data passes in macro_ret, every march in CI
+     - CI: func_low, func_low_0v9 and ret_hold (zeros, checkerboard, inverse) judged in signoff/westandby.toml; .ci/run's wall and CPU time
+     - to be filled from CI's run
+   * - G6
+     - The controller fails a clean memory when RET is short (review of the landed macro)
+     - RET pulses of one or two cycles during the march make the march C- controller fail a memory without a fault (a bench kept outside the project); by reading rtl/march_bist.sv, after a lost operation the controller replays from it although the operations issued after it completed, so a replayed read sees data that a later write changed
+     - serious
+     - open: next work. A replay that cannot re-read changed data, or no operation sent until RET is known
+     - bist_sim with RET pulses of one, two and more cycles and RET at a CLK edge
+     - open (signoff/pending: bist_ret_timing)
+   * - G7
+     - Figures from runs that no target repeats (review of the landed macro)
+     - the LOW march at ss and ff and at 1.05 V, and the data passes, were stated in the README, the datasheet and this table from development runs, while `make low` runs only tt at 0.95 V and doc/runs/ holds no record of them; other figures named a development run or none
+     - lesser
+     - every figure in the README, the datasheet and this table names a committed run or the make target that makes it; figures that no target repeats were taken out (the access split along its path, the planted faults' margins, model_agree's time in CI), and the wake in LOW is repeated by `make wake-low` (doc/runs/wake_low.txt); the LOW march and data-pass figures come from CI once G5 is closed
+     - tests/test_doc_runs.py (`make test`): every make target and doc/runs/ or doc/img/ file that the three documents name exists, every row of the README's results table names CI, a make target or a doc/runs/ record, and only the LOW march and data-pass rows name runs outside CI and its targets
+     - the test passes; the LOW march and data-pass figures wait on CI (G5)
+   * - G8
+     - The datasheet promises RET at any time (review of the landed macro)
+     - ret_edge swept eight points across a write only; at ss the boundary lies between 0.5 and 1 ns with no point inside (doc/runs/ret_edge.txt), and RET across a read was never simulated
+     - serious
+     - open: next work. Sweep RET across a read and a write at every corner, or narrow the claim
+     - make ret-edge, recorded in doc/runs/ret_edge.txt
+     - open
+   * - G9
+     - Figures typed in (review of the landed macro)
+     - model/records.py typed in macro_ret's leakage and plotted it as the CI run; blr_bias.sp read i_divider_na through a hand copy of R10; DBL's 65 fF across the other columns was typed into column_read, read_mc and model_agree's slice; this table gave figures of CI of 665a22d as CI
+     - lesser
+     - records.py reads leak_ua and the temperature from a macro_ret run folder (the one `make signoff` leaves, or --macro-ret) and stops on a missing run or a garbled or missing figure; blr_bias reads the current inside the block's own R10; benches/dbl_line.inc, written by `make dbl-line` from the extraction, gives column_read and read_mc DBL's line, and model_agree takes the line from its own netlist and fails if the include differs from it by more than 1%; this table's figures name their runs
+     - tests/test_records.py and tests/test_dbl_line.py (`make test`); `make compare-runs` (doc/runs/compare_runs.txt): blr_bias at tt, ss and ff, and column_read (both configurations), read_mc and model_agree at tt, at 7cbdf0d and with the figures derived
+     - the tests pass; i_divider_na unchanged within 0.001% at tt, ss and ff (67.27, 41.64 and 122.64 nA), the replica having matched R10. DBL's line is 66.03 fF (4.402 fF a column in this layout's extraction) where 65 fF was typed, so dV_ref at SAE reads 0.2% lower (73.28 to 73.11 mV in column_read at tt 0.95 V) and margin1 0.2% lower in column_read, read_mc and model_agree, every read right and the disturbance and swings unchanged. The committed leakage plot (doc/img/leak_vs_temp.png) dates from before the change, and `make model-records` remakes it from a macro_ret run
+   * - G10
+     - No bench shows a write finishing inside its wordline pulse (review of the landed macro)
+     - in column_read at ss 0.95 V 0 C (the bench's own write timing) neither write has flipped the cell when the wordlines fall, and the outcome is left to a race of the two PMOS that mismatch can turn (the review's probe of column_read); cell_margins' static write margin does not see it
+     - serious until shown
+     - open: next work. None needed in the circuit if the macro's own write pulse flips the cell in time
+     - a write of 1 and of 0 with the macro's write timing at the binding corner (sf, 0.95 V LOW and 1.08 V FAST, 0 C), 40 mismatch samples, each cell crossed over before its wordlines fall
+     - open

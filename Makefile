@@ -9,7 +9,7 @@ LEAVES := $(patsubst design/%.sch,%,$(wildcard design/*.sch))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 PYTHON ?= python3
 
-# The head of a development configuration (make low, ret-data, step-check, ret-edge, crossings,
+# The head of a development configuration (make step-check, step-check-march, ret-edge, crossings,
 # model-records): the locked limits and the macro's library and [spice] lines, to which each
 # target adds its own benches.
 DEV_CONFIG_HEAD = echo 'include = "$(CURDIR)/signoff/westandby.limits.toml"'; sed -n '/^\[library\]/,/^options/p' signoff/westandby.toml
@@ -147,21 +147,11 @@ alias-run: netlists layout
 	  grep -hE "^(bits_ok|q_hold_ok) = " build/out/spec/macro_fast/*/run.log; } > $(CURDIR)/doc/runs/decoder_alias.txt 2>&1
 	cat doc/runs/decoder_alias.txt
 
-# Whole-macro benches kept out of CI for time (signoff/pending): the march in LOW mode at tt,
-# 0.95 V, and the checkerboard and its inverse through retention at every corner.
+# The march in LOW mode at tt, 0.95 V alone, while working (CI runs it at every corner and supply).
 EXTRA := build/extra
-.PHONY: low ret-data
-$(EXTRA)/extra.toml: signoff/westandby.toml
-	@mkdir -p $(EXTRA)
-	@{ $(DEV_CONFIG_HEAD); \
-	   printf '[[bench]]\nname = "macro_low"\ndeck = "benches/macro_low.sp"\nminutes = 150\n'; \
-	   printf '[[bench]]\nname = "macro_ret_data"\ndeck = "benches/macro_ret_data.sp"\nminutes = 150\n'; } > $@
-
-low: netlists layout $(EXTRA)/extra.toml
-	signoff sim $(EXTRA)/extra.toml macro_low --corner tt --at vdd=0.95 --out $(EXTRA)/low
-
-ret-data: netlists layout $(EXTRA)/extra.toml
-	signoff sim $(EXTRA)/extra.toml macro_ret_data --corner tt,ss,ff -j 3 --out $(EXTRA)/ret-data
+.PHONY: low
+low: netlists layout
+	signoff sim signoff/westandby.toml macro_low --corner tt --at vdd=0.95 --out $(EXTRA)/low
 
 # Step check: a whole-macro bench at tt 1.2 V as committed and again with trtol and the largest
 # step halved; doc/runs/step_check.txt keeps both runs' figures (bits must not move, timing by
@@ -182,6 +172,36 @@ step-check: netlists layout
 	done; done
 	$(MAKE) step-check-report
 
+# Step check of the marches: macro_fast at tt 1.08 V and macro_low at tt 0.95 V as committed
+# (trtol=2) and at trtol=1, the step control they had before; doc/runs/step_check_march.txt keeps
+# bits, Q held, the worst read time and each run's time. Four long runs at once.
+STEP_MARCH := build/step/march
+.PHONY: step-check-march step-check-march-report
+step-check-march: netlists layout
+	@rm -rf $(STEP_MARCH) && mkdir -p $(STEP_MARCH)
+	@{ $(DEV_CONFIG_HEAD); } > $(STEP_MARCH)/step.toml
+	@for b in macro_fast macro_low; do \
+	  sed 's/^\(\.options method=trap klu\) trtol=2$$/\1 trtol=1/' benches/$$b.sp > $(STEP_MARCH)/$${b}_tight.sp; \
+	  grep -q '^\.options method=trap klu trtol=1$$' $(STEP_MARCH)/$${b}_tight.sp || { echo "$$b's step control has changed"; exit 1; }; \
+	  printf '[[bench]]\nname = "%s"\ndeck = "benches/%s.sp"\nminutes = 150\n[[bench]]\nname = "%s_tight"\ndeck = "$(STEP_MARCH)/%s_tight.sp"\nminutes = 150\n' $$b $$b $$b $$b >> $(STEP_MARCH)/step.toml; \
+	done
+	@for v in macro_fast:1.08 macro_fast_tight:1.08 macro_low:0.95 macro_low_tight:0.95; do \
+	  /usr/bin/time -f "wall time %e s" -o $(STEP_MARCH)/$${v%%:*}.time signoff sim $(STEP_MARCH)/step.toml $${v%%:*} \
+	    --corner tt --at vdd=$${v##*:} --out $(STEP_MARCH)/$${v%%:*} > $(STEP_MARCH)/$${v%%:*}.txt 2>&1 & \
+	done; wait
+	$(MAKE) step-check-march-report
+
+step-check-march-report:
+	@mkdir -p doc/runs
+	@{ echo "# make step-check-march: tt 27 C, the extracted column (other blocks on their schematics); each march as committed and at trtol=1, four runs side by side"; \
+	  for v in macro_fast macro_fast_tight macro_low macro_low_tight; do \
+	    f=$$(ls $(STEP_MARCH)/$$v/spec/*/*/run.sp | head -1); \
+	    echo "$$v: $$(grep -h '^\.options method' $$f)"; \
+	    grep -hE '^(bits_ok|q_hold_ok|t_read_ns) = ' $$(dirname $$f)/run.log | sed "s/^/$$v: /"; \
+	    sed "s/^/$$v: /" $(STEP_MARCH)/$$v.time; \
+	  done; } > doc/runs/step_check_march.txt
+	cat doc/runs/step_check_march.txt
+
 step-check-report:
 	@mkdir -p doc/runs
 	@{ echo "# make step-check: tt, 1.2 V, 27 C, the extracted column (other blocks on their schematics); each bench as committed and tightened"; \
@@ -192,6 +212,31 @@ step-check-report:
 	    sed "s/^/$$v: /" $(STEP)/$$v.time; \
 	  done; done; } > doc/runs/step_check.txt
 	cat doc/runs/step_check.txt
+
+# Step check of read_mc: ss, two mismatch samples in each mode, as committed (largest step 10 ps)
+# and with the largest step at 5 ps; doc/runs/step_check_read_mc.txt keeps both runs' figures and
+# times.
+STEP_MC := build/step/read_mc
+.PHONY: step-check-read-mc
+step-check-read-mc: netlists layout
+	@rm -rf $(STEP_MC) && mkdir -p $(STEP_MC) doc/runs
+	@{ $(DEV_CONFIG_HEAD); \
+	   printf '[[bench]]\nname = "read_mc"\ndeck = "benches/read_mc.sp"\n[[bench]]\nname = "read_mc_tight"\ndeck = "$(STEP_MC)/read_mc_tight.sp"\n'; \
+	 } > $(STEP_MC)/step.toml
+	sed 's/^tran 5p \$$&tend 0 10p$$/tran 5p $$\&tend 0 5p/' benches/read_mc.sp > $(STEP_MC)/read_mc_tight.sp
+	@grep -q '^tran 5p .*tend 0 5p$$' $(STEP_MC)/read_mc_tight.sp || { echo "read_mc's tran line has changed"; exit 1; }
+	@for v in read_mc read_mc_tight; do \
+	  /usr/bin/time -f "wall time %e s" -o $(STEP_MC)/$$v.time signoff sim $(STEP_MC)/step.toml $$v --corner ss \
+	    --samples 2 --at speed=0,1 -j 1 --out $(STEP_MC)/$$v > $(STEP_MC)/$$v.txt 2>&1 || exit 1; \
+	done
+	@{ echo "# make step-check-read-mc: read_mc at ss (1.08 V FAST, 0.95 V LOW, 0 C), mismatch samples 1 and 2, the extracted column; as committed (largest step 10 ps) and tightened (5 ps), one run after the other"; \
+	  for v in read_mc read_mc_tight; do \
+	    for d in $(STEP_MC)/$$v/spec/$$v/*/; do \
+	      echo "$$v $$(basename $$d): $$(grep -hE '^(read_ok|margin1_mv|margin0_mv|dvref_mv|swing0_mv|tap_ps) = ' $$d/run.log | awk '{printf "%s %.5g  ", $$1, $$3}')"; \
+	    done; \
+	    echo "$$v: four runs, $$(cat $(STEP_MC)/$$v.time)"; \
+	  done; } > doc/runs/step_check_read_mc.txt
+	cat doc/runs/step_check_read_mc.txt
 
 # RET against a write's CLK edge (design review F6, case C2): benches/ret_edge.sp at tt, ss and ff with RET
 # rising tret after the CLK rise, in steps; doc/runs/ret_edge.txt keeps, for each step, the word

@@ -125,7 +125,8 @@ XS15 bl15 dbl sae so15 vddp 0 sense_amp
 
 .control
 set num_threads=1
-tran 5p $&tend
+* largest step 10 ps: twice the print step, within 0.3% of a 5 ps run (doc/runs/step_check_read_mc.txt)
+tran 5p $&tend 0 10p
 let ok = 1
 let vn = v(vdd)
 let saen = v(sae)/vn

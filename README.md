@@ -98,7 +98,6 @@ macro_access_fast at tt with trtol and the largest step halved on the extracted 
 | bist_flow | the OpenROAD flow and two timing runs | 103 s | CI of f215e51 |
 | macro_access_fast alone at tt, one thread | 0.3 us start, 8 accesses | 6.6 min | make step-check |
 | macro_low (not in CI) | 0.3 us start, 64 accesses at 25 MHz | 36-41 min each, beside 8 to 10 other runs | dev, `make low` and the same bench at tt, ss and ff |
-| macro_ret_data (not in CI) | 64 accesses, two RET holds of 20 us | 39 min at ff beside 8 other runs | dev, `make ret-data` |
 
 CI's wall time on a clean clone of f215e51 with HOME unset: 3080 s (51.3 min) on the 8-core
 machine, with three development runs beside it at the lowest priority; d6f4e9d took 3504 s with
@@ -129,7 +128,7 @@ Others:
 |---|---|
 | `make signoff` | the whole sign-off, as CI runs it (signoff/column.toml, then signoff/westandby.toml) |
 | `make benches` | rewrites the generated whole-macro decks (benches/gen_macro.py) |
-| `make low` | the march in LOW mode at tt, 0.95 V (kept out of CI for time) |
+| `make low` | the march in LOW mode at tt, 0.95 V alone (CI runs it at every corner and supply) |
 | `make step-check` | a whole-macro bench as committed and with trtol and the largest step halved (doc/runs/step_check.txt) |
 | `make ret-edge` | RET swept across a write's CLK edge (doc/runs/ret_edge.txt) |
 | `make alias-run` | the decoder-alias patch through macro_fast (doc/runs/decoder_alias.txt) |
@@ -143,7 +142,6 @@ Others:
 | `make rowdec-check` | decoder, wordline drivers and taps (doc/rowdec.md) |
 | `make model-records` | the model's records outside CI: swing, bit-error rate and leakage curve, whose markers it reads from the macro_ret run that `make signoff` leaves (doc/model.md, doc/runs/, doc/img/) |
 | `make butterfly` | the read butterfly for the datasheet (doc/img/butterfly.png) |
-| `make ret-data` | the retention data passes at tt, ss and ff (kept out of CI for time) |
 | `make compare-runs` | the benches whose inputs are derived from the design and extraction, at a BASE commit and in the work tree (doc/runs/compare_runs.txt) |
 | `make wake-low` | the wake in LOW mode at ss 0.95 V (0 and 85 C) and ff 1.05 V 85 C, for the datasheet (doc/runs/wake_low.txt) |
 

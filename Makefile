@@ -9,7 +9,7 @@ LEAVES := $(patsubst design/%.sch,%,$(wildcard design/*.sch))
 NETLISTS := $(patsubst %,build/netlist/%.spice,$(LEAVES))
 PYTHON ?= python3
 
-# The head of a development configuration (make step-check, step-check-march, ret-edge, crossings,
+# The head of a development configuration (make low, ret-data, step-check, ret-edge, crossings,
 # model-records): the locked limits and the macro's library and [spice] lines, to which each
 # target adds its own benches.
 DEV_CONFIG_HEAD = echo 'include = "$(CURDIR)/signoff/westandby.limits.toml"'; sed -n '/^\[library\]/,/^options/p' signoff/westandby.toml
@@ -147,11 +147,26 @@ alias-run: netlists layout
 	  grep -hE "^(bits_ok|q_hold_ok) = " build/out/spec/macro_fast/*/run.log; } > $(CURDIR)/doc/runs/decoder_alias.txt 2>&1
 	cat doc/runs/decoder_alias.txt
 
-# The march in LOW mode at tt, 0.95 V alone, while working (CI runs it at every corner and supply).
+# Whole-macro benches kept out of CI for time (signoff/pending): the march in LOW mode at
+# LOW_CORNERS and LOW_SUPPLIES (LOW_SUPPLIES=0.9 for the stretch row), and the checkerboard and its
+# inverse through retention at every corner, through a configuration that adds them to the
+# sign-off's own.
 EXTRA := build/extra
-.PHONY: low
-low: netlists layout
-	signoff sim signoff/westandby.toml macro_low --corner tt --at vdd=0.95 --out $(EXTRA)/low
+LOW_CORNERS ?= tt
+LOW_SUPPLIES ?= 0.95,1.05
+LOW_J ?= 2
+.PHONY: low ret-data
+$(EXTRA)/extra.toml: signoff/westandby.toml
+	@mkdir -p $(EXTRA)
+	@{ $(DEV_CONFIG_HEAD); \
+	   printf '[[bench]]\nname = "macro_low"\ndeck = "benches/macro_low.sp"\nminutes = 150\n'; \
+	   printf '[[bench]]\nname = "macro_ret_data"\ndeck = "benches/macro_ret_data.sp"\nminutes = 150\n'; } > $@
+
+low: netlists layout $(EXTRA)/extra.toml
+	signoff sim $(EXTRA)/extra.toml macro_low --corner $(LOW_CORNERS) --at vdd=$(LOW_SUPPLIES) -j $(LOW_J) --out $(EXTRA)/low
+
+ret-data: netlists layout $(EXTRA)/extra.toml
+	signoff sim $(EXTRA)/extra.toml macro_ret_data --corner tt,ss,ff -j 3 --out $(EXTRA)/ret-data
 
 # Step check: a whole-macro bench at tt 1.2 V as committed and again with trtol and the largest
 # step halved; doc/runs/step_check.txt keeps both runs' figures (bits must not move, timing by
@@ -171,36 +186,6 @@ step-check: netlists layout
 	  /usr/bin/time -f "wall time %e s" -o $(STEP)/$$v.time signoff sim $(STEP)/step.toml $$v --corner tt --at vdd=1.2 --at temp=27 --out $(STEP)/$$v > $(STEP)/$$v.txt 2>&1; \
 	done; done
 	$(MAKE) step-check-report
-
-# Step check of the marches: macro_fast at tt 1.08 V and macro_low at tt 0.95 V as committed
-# (trtol=2) and at trtol=1, the step control they had before; doc/runs/step_check_march.txt keeps
-# bits, Q held, the worst read time and each run's time. Four long runs at once.
-STEP_MARCH := build/step/march
-.PHONY: step-check-march step-check-march-report
-step-check-march: netlists layout
-	@rm -rf $(STEP_MARCH) && mkdir -p $(STEP_MARCH)
-	@{ $(DEV_CONFIG_HEAD); } > $(STEP_MARCH)/step.toml
-	@for b in macro_fast macro_low; do \
-	  sed 's/^\(\.options method=trap klu\) trtol=2$$/\1 trtol=1/' benches/$$b.sp > $(STEP_MARCH)/$${b}_tight.sp; \
-	  grep -q '^\.options method=trap klu trtol=1$$' $(STEP_MARCH)/$${b}_tight.sp || { echo "$$b's step control has changed"; exit 1; }; \
-	  printf '[[bench]]\nname = "%s"\ndeck = "benches/%s.sp"\nminutes = 150\n[[bench]]\nname = "%s_tight"\ndeck = "$(STEP_MARCH)/%s_tight.sp"\nminutes = 150\n' $$b $$b $$b $$b >> $(STEP_MARCH)/step.toml; \
-	done
-	@for v in macro_fast:1.08 macro_fast_tight:1.08 macro_low:0.95 macro_low_tight:0.95; do \
-	  /usr/bin/time -f "wall time %e s" -o $(STEP_MARCH)/$${v%%:*}.time signoff sim $(STEP_MARCH)/step.toml $${v%%:*} \
-	    --corner tt --at vdd=$${v##*:} --out $(STEP_MARCH)/$${v%%:*} > $(STEP_MARCH)/$${v%%:*}.txt 2>&1 & \
-	done; wait
-	$(MAKE) step-check-march-report
-
-step-check-march-report:
-	@mkdir -p doc/runs
-	@{ echo "# make step-check-march: tt 27 C, the extracted column (other blocks on their schematics); each march as committed and at trtol=1, four runs side by side"; \
-	  for v in macro_fast macro_fast_tight macro_low macro_low_tight; do \
-	    f=$$(ls $(STEP_MARCH)/$$v/spec/*/*/run.sp | head -1); \
-	    echo "$$v: $$(grep -h '^\.options method' $$f)"; \
-	    grep -hE '^(bits_ok|q_hold_ok|t_read_ns) = ' $$(dirname $$f)/run.log | sed "s/^/$$v: /"; \
-	    sed "s/^/$$v: /" $(STEP_MARCH)/$$v.time; \
-	  done; } > doc/runs/step_check_march.txt
-	cat doc/runs/step_check_march.txt
 
 step-check-report:
 	@mkdir -p doc/runs

@@ -97,7 +97,7 @@ are from the schematic. A failing case gives the figures of the run that found i
      - a macro that loses every stored 1 scores 256 of 256
      - serious
      - macro_ret holds all zeros (leakage), then the checkerboard and its inverse, each read back with the first read t_wake after RET falls; bits_ok is the worst pass
-     - macro_ret at every corner (CI), row ret_hold, with the zeros, the checkerboard and its inverse held through RET in one run
+     - macro_ret at every corner (CI), row ret_hold; macro_ret_data (`make ret-data`) at tt, ss and ff, outside CI
      - macro_ret (zeros, CI): 256 of 256 at tt, ss and ff; macro_ret_data on the extracted column (dev): the checkerboard and its inverse each read back 256 of 256 at tt, ss and ff; kept out of CI for time (signoff/pending: ret_data)
    * - C2
      - RET rising close to a CLK edge

@@ -104,6 +104,52 @@
     loosening it trades accuracy, not just time.
   - Not mended: the decks keep the default chgtol. What is left is fewer devices (the periphery
     is about half of them) and fewer events an access.
+- **Every row in CI did not fit the hour: a march is a whole-macro run that no step control
+  loosens safely (CI time, fourth attempt).**
+  - Seen on the decks of 7cbdf0d, the extracted column, one thread a run, four to nine runs side
+    by side on the 8-core machine (development runs in build/exp/, not kept). macro_low at tt
+    0.95 V with trtol=1 (as committed then) read 512 of 512 in 62.2 min beside the others, against
+    38.4 min alone. Its 17,218 accepted points (5,263 more rejected, 88,014 Newton iterations) lie
+    29% in the first 3 ns after each CLK rise (latch pulse, decode, wordlines), 30% from 5 to
+    10 ns (tap, decision or write, precharge), 10% at the CLK fall where the bench changes the
+    inputs, and 25% in the idle rest of the 40 ns cycle at the 0.5 ns largest step.
+  - Looser step control on the same LOW deck, each stopped with 'timestep too small' 5.5-6.0 ns
+    after a CLK rise, where the LOW tap fires: the default trtol with xmu = 0.49 (at 506.0 ns),
+    0.45 (785.5 ns), vntol = 1e-5 (345.7 ns), itl4 = 40 (305.7 ns), the sparse solver in place of
+    KLU (305.7 ns), gear (305.6 ns), trtol=3 with xmu = 0.49 (385.6 ns), and the kit MIMs replaced
+    by plain capacitors without their 55 mohm series resistor (466.0 ns, a diagnostic deck). With
+    the run ending at 306 ns the same default deck passed 305.7 ns: where a run stops depends on
+    the whole step sequence before it. The default trtol with the largest step at 0.25 ns, with
+    reltol = 1e-4, gear with reltol = 1e-4 and trtol=2 had not finished after 31-38 min beside
+    the others and were stopped.
+  - macro_fast at the default trtol stopped too: at ss 1.08 V at 703.6 ns, 3.6 ns into a read,
+    and at tt 1.08 V with xmu = 0.49 at 582.4 ns, 2.4 ns into a read, where SAE fires.
+  - The retention data passes folded into macro_ret (96 accesses) at ff at the default trtol had
+    not finished after 62 min with the step marks through every access, nor after 44 min with the
+    marks only through the ramp, the isolation and the wake-ups; the one-pass macro_ret of 7cbdf0d
+    at the default trtol with xmu = 0.49 read 256 bits and 0.938 uA, as CI's trtol=1 run did,
+    in 24.4 min.
+  - Cause: the runs stop where a node ramps slowly while the step grows and a regenerative stage
+    (the tap's NAND, the amplifier) then switches within one step; once Newton fails there,
+    ngspice cuts the step down to 6e-22 s without converging. Beyond that the cause is not
+    found. The cost is the devices (4,224 in the macro, every one a PSP instance with its own
+    model card) times the points each access needs, and eight runs side by side take about 1.6
+    times as long as one alone.
+  - trtol=2 does not pay either. In a clean-clone CI run of 72193bc (stopped after 43 min, one
+    development run beside it) five FAST marches at trtol=2 read 512 of 512 with Q held 256 of
+    256 and took 39-43 min each, nine runs side by side (the sixth, ss 1.32 V, had not ended when
+    the run was stopped); the same march at trtol=1 took 47 min
+    beside four to eight others. Its worst read time at tt 1.08 V was 2.6700 ns against 2.6315 ns
+    at trtol=1 (1.5% long), so the marches keep trtol=1.
+  - The folded macro_ret at trtol=1, with marks only through the ramp, the isolation and the
+    wake-ups, had not finished at tt, ss or ff after 42 min, eight runs side by side (stopped to
+    free the machine), against 25-27 min for the one-pass run at tt and ss in CI.
+  - Fix, as far as it goes: read_mc's largest step went from 5 to 10 ps (within 0.31% on every
+    figure, doc/runs/step_check_read_mc.txt); the marches print their worst read time
+    (t_read_ns). Not mended: the LOW march and the retention data passes stay out of CI
+    (signoff/pending: func_low, ret_data, ci_time).
+    What is left is fewer devices in the periphery (ctrl's 22 kit latches of 20 devices each,
+    the 36-device write driver in the drawn slice) and runs that share less memory traffic.
 - **In retention PCB was not clamped.** PCB comes from a buf_4 on VDDP, and the clamp on ISO sat
   one stage earlier. With VDDP collapsed the buffer holds nothing: in the VDD ramp PCB rose to
   0.24 V while VDDP sat at 0.11 V. Fix: an NMOS on ISO from PCB itself to VSS in ctrl.

@@ -153,8 +153,8 @@ are from the schematic. A failing case gives the figures of the run that found i
      - CI took 82 min without the LOW march
      - serious
      - KLU; start-up cut from 550 to 300 ns (t_wake 150 ns); the retention data passes in macro_ret; a lighter FAST tap
-     - .ci/run prints its wall time; README table of bench times
-     - missed: CI takes 51.3 min (clean clone of f215e51) only because macro_low and macro_ret_data are out of it; a FAST march takes 31-36 min in CI and a LOW march 36-41 min beside other runs, so the nineteen long runs would need three rounds (signoff/pending: func_low, ret_data, ci_time)
+     - .ci/run prints its wall and CPU time and each whole-macro run's time; README table of bench times
+     - missed: CI takes 72.5 min and 555.8 min of CPU time (clean clone of 8cd8e55), over the 60 min budget, although macro_low and macro_ret_data are out of it; a FAST march takes 49-58 min (2938-3461 s) in CI and a LOW march 62.2 min beside four to eight other runs, so with every row CI would need some 100 min (signoff/pending: func_low, ret_data, ci_time)
    * - F6
      - Retention data and RET against CLK untested
      - macro_ret stored only zeros; no bench moved RET across a write's CLK edge
@@ -369,9 +369,9 @@ are from the schematic. A failing case gives the figures of the run that found i
      - The LOW march and the data passes run outside CI (review of the landed macro)
      - func_low is pending and macro_ret_data runs outside CI, so in CI ret_hold stores only zeros, which Q's isolation forces anyway: a macro that loses stored ones in retention passes CI (case C1 again)
      - serious
-     - cheaper whole-macro runs, the data passes in macro_ret, every march in CI
+     - cheaper whole-macro runs, the data passes in macro_ret, every march in CI. Tried and recorded in doc/failures.md (CI time, fourth attempt): looser step control on the marches (the default trtol, trtol=3 and xmu, vntol, itl4, gear, the sparse solver) stops them where the LOW tap or the amplifier switches, trtol=2 moved the FAST march's read time by 1.5%, and the data passes folded into macro_ret took over 42 min a run; read_mc's largest step went to 10 ps
      - CI: func_low, func_low_0v9 and ret_hold (zeros, checkerboard, inverse) judged in signoff/westandby.toml; .ci/run's wall and CPU time
-     - to be filled from CI's run
+     - missed: the LOW march and the data passes stay out of CI (signoff/pending: func_low, ret_data, ci_time), as with them CI would take some 100 min
    * - G6
      - The controller fails a clean memory when RET is short (review of the landed macro)
      - RET pulses of one or two cycles during the march make the march C- controller fail a memory without a fault (a bench kept outside the project); by reading rtl/march_bist.sv, after a lost operation the controller replays from it although the operations issued after it completed, so a replayed read sees data that a later write changed

@@ -5,8 +5,8 @@ dual-wordline 8T cells, a FAST mode (1.2 V, 100 MHz) and a LOW mode (1.0 V, 25 M
 SPEED pin, and a RET pin that gates the periphery off and holds the data at a leakage limit of
 1.5 uA (1.32 V, fast corner, 85 C). Every block is in transistors, the critical column slice is
 drawn in Magic and its extraction runs in every whole-macro bench, and the macro writes and reads
-its pattern in FAST and in LOW at every corner in CI, and holds zeros, the checkerboard and its
-inverse through retention. A Python model predicts the bitline swing
+its pattern in FAST at every corner in CI, and in LOW at every corner in runs outside CI (the
+LOW march is kept out of CI for time, signoff/pending). A Python model predicts the bitline swing
 at sense enable, the read bit-error rate and the retention leakage against temperature, and agrees
 with the extracted slice within 6.1%. A march C- self-test controller in SystemVerilog comes with
 its cocotb bench, reset test and OpenROAD flow. The datasheet is doc/datasheet.md.
@@ -42,18 +42,20 @@ are in signoff/pending, and every review finding with its test and result in doc
 
 Figures from `.ci/run` on a clean clone of commit f215e51 (HOME unset), the extracted column in
 every bench, unless the run column names another; the runs of d6f4e9d and b3a38ef before it, with
-the same circuits, gave the same figures where they completed. "dev" marks a `signoff sim` run of
+the same circuits, gave the same figures where they completed. CI of 8cd8e55 gave the same
+figures again for func_fast, ret_hold, leak_ret, leak_ret_typ, t_access_fast, t_access_low,
+p_active and the wake rows, and adds the march's read time. "dev" marks a `signoff sim` run of
 the same bench.
 
 | row | limit | figure | run |
 |---|---|---|---|
 | func_tt: march, FAST, tt, 1.08 / 1.32 V | 512 of 512 bits | 512 and 512 | CI, macro_fast |
-| func_fast: march, FAST, every corner | 512 bits | 512 at tt, ss and ff, each at 1.08 and 1.32 V; Q held through the writes (q_hold) 256 of 256 in all six | CI, macro_fast |
+| func_fast: march, FAST, every corner | 512 bits | 512 at tt, ss and ff, each at 1.08 and 1.32 V; Q held through the writes (q_hold) 256 of 256 in all six; worst CLK to Q over the march's reads (t_read_ns) 3.525 ns at ss 1.08 V 0 C, 2.632 at tt 1.08 V, 2.006 at ff 1.08 V | CI of 8cd8e55, macro_fast |
 | func_low: march, LOW, 0.95-1.05 V | 512 bits | 512 at tt, ss and ff, each at 0.95 and 1.05 V; Q held 256 of 256 in all six; kept out of CI for time (signoff/pending) | dev, macro_low |
 | func_low_0v9 (stretch), tt 0.9 V | 512 bits | not run | - |
 | ret_hold: zeros through retention | 256 bits | 256 at tt, ss and ff | CI, macro_ret |
 | ret_data (a bench outside CI, signoff/pending): the checkerboard and its inverse through retention | 256 bits each | 256 and 256 at tt, ss and ff | dev, macro_ret_data |
-| t_access_fast, ss 1.08 V, 0 / 85 C | 3.5 ns | 3.457 / 3.387 ns | CI, macro_access_fast |
+| t_access_fast, ss 1.08 V, 0 / 85 C | 3.5 ns | 3.457 / 3.387 ns (row 15 and solid words); the march reads slower, up to 3.525 ns at ss 1.08 V 0 C (func_fast row, signoff/pending: t_read) | CI, macro_access_fast; CI of 8cd8e55 gives 3.457 ns at 0 C again |
 | t_access_low, ss 0.95 V, 0 / 85 C | 12 ns | 9.119 / 8.291 ns | CI, macro_access_low |
 | rsnm: read SNM, worst of 40, tt 0.95 V | 70 mV | 186.0 mV (cell schematic) | CI, cell_margins |
 | write_margin: worst of 40, tt 0.95 V | 140 mV | 266.1 mV (cell schematic) | CI, cell_margins |
@@ -85,30 +87,36 @@ bcs passives, which stops numerically at the header's turn-on (signoff/pending: 
 Step control: every whole-macro deck integrates with the trapezoidal method at trtol=1, a largest
 step of 0.5 ns and KLU (benches/gen_macro.py). `make step-check` (doc/runs/step_check.txt) reran
 macro_access_fast at tt with trtol and the largest step halved on the extracted column: t_access
-2.0031 against 1.9978 ns (0.27%), bits unchanged.
+2.0031 against 1.9978 ns (0.27%), bits unchanged. read_mc steps at most 10 ps, and
+`make step-check-read-mc` (doc/runs/step_check_read_mc.txt) keeps its figures within 0.31% of a
+run at 5 ps. Looser step control for the marches was tried and recorded in doc/failures.md: the
+default trtol and trtol=3 stop them, and trtol=2 moved the FAST march's read time by 1.5%.
 
 ## CI time
 
-| bench (runs in CI) | simulated | wall time in CI | run |
+| bench (runs in CI) | simulated | wall time each in CI | run |
 |---|---|---|---|
-| macro_fast (6) | 0.3 us start, 64 accesses | 31-36 min each | CI of f215e51 |
-| macro_ret (3) | 0.3 us start, 32 accesses, 0.4 ms in RET | 25-27 min (tt, ss), 48 min (ff) | CI of f215e51 |
-| macro_access_fast (2), macro_access_low (2), macro_power (1), wake (3) | 0.3-0.7 us | 5-10 min each | CI of b3a38ef |
-| model_agree (3, and 3 more under the planted fault) | block runs and four slice reads | not recorded | - |
+| macro_fast (6) | 0.3 us start, 64 accesses | 49-58 min (2938-3461 s) | CI of 8cd8e55 |
+| macro_ret (3) | 0.3 us start, 32 accesses, 0.4 ms in RET | 39-43 min (2336-2554 s) | CI of 8cd8e55 |
+| macro_access_fast (2), macro_access_low (2), macro_power (1), wake (3) | 0.3-0.7 us | 8-11 min (485-661 s) for the access and power runs, 4-4.5 min (239-266 s) for wake | CI of 8cd8e55 |
 | bist_flow | the OpenROAD flow and two timing runs | 103 s | CI of f215e51 |
 | macro_access_fast alone at tt, one thread | 0.3 us start, 8 accesses | 6.6 min | make step-check |
-| macro_low (not in CI) | 0.3 us start, 64 accesses at 25 MHz | 36-41 min each, beside 8 to 10 other runs | dev, `make low` and the same bench at tt, ss and ff |
+| macro_fast at tt 1.08 V, one thread, four to eight other runs beside it | 0.3 us start, 64 accesses | 47.2 min | `make tt` (one of its two runs) |
+| macro_low (not in CI) at tt 0.95 V, one thread, four to eight other runs beside it | 0.3 us start, 64 accesses at 25 MHz | 62.2 min | `make low` |
 
-CI's wall time on a clean clone of f215e51 with HOME unset: 3080 s (51.3 min) on the 8-core
-machine, with three development runs beside it at the lowest priority; d6f4e9d took 3504 s with
-the crossings beside it. CPU time was not measured. The longest run is macro_ret at ff, which
-ends 48 min into the sign-off. That is inside the 60 min budget only because the LOW march (seven
-runs) and the retention data passes (three) stay out of CI (signoff/pending: func_low, ret_data,
-ci_time). A LOW march costs about as much as a FAST one, and the nineteen long runs would need at
-least three rounds of 31-48 min on eight cores. Device evaluation takes most of every run. The
-step control was tried looser three ways and recorded (doc/failures.md): a larger trtol and a
-tenfold chgtol both broke the runs or their reads. The levers left are fewer periphery devices
-(36 in each write driver, 440 in the 22 kit latches) and fewer events per access.
+CI's wall time on a clean clone of 8cd8e55 with HOME unset: 4347 s (72.5 min) on the 8-core
+machine with nothing beside it, and 555.8 min of CPU time (.ci/run prints both, and each
+whole-macro run's time), over the 60 min and 420 CPU-minute budget. The six FAST marches
+and the three retention runs start together (one job more than the cores), so the longest of
+them ends 58 min into the sign-off; the same marches took 31-36 min in CI of f215e51, eight runs
+side by side. CI runs every row but the LOW march and the retention data
+passes (signoff/pending: func_low, ret_data, ci_time). With their ten runs CI would need some
+100 min on eight cores, past the 60 min budget and the 90 min that keeps a loaded machine inside
+CI's two hours. The step control and the retention bench were tried looser and are recorded in
+doc/failures.md (CI time, fourth attempt). The levers left are fewer periphery devices (36 in
+each write driver, 440 in the 22 kit latches) and runs that share less memory traffic: runs side
+by side slow each other down, the FAST march at tt taking 47.2 min beside four to eight others
+against 31-36 min in CI of f215e51.
 
 ## Commands
 

@@ -66,7 +66,7 @@ WE, A and D at the CLK fall before the sampling edge. Q drives one kit input.
 | CLK high time | 5 ns | 20 ns | every access ends within it | benches |
 | setup of EN, WE, A, D to CLK rise, as driven | 5 ns | 20 ns | half a period | benches |
 | hold of EN, WE, A, D after CLK rise, as driven | 5 ns | 20 ns | half a period | benches |
-| read access t_access, CLK to Q, maximum | 3.457 ns | 9.119 ns | ss, 1.08 V (FAST) or 0.95 V (LOW), 0 C | extracted, CI |
+| read access t_access, CLK to Q, maximum | 3.457 ns on row 15 with solid words; 3.525 ns over the FAST march's reads (CI of 8cd8e55, macro_fast t_read_ns), past the 3.5 ns limit | 9.119 ns | ss, 1.08 V (FAST) or 0.95 V (LOW), 0 C | extracted, CI |
 | read access t_access at 85 C | 3.387 ns | 8.291 ns | ss, same supplies | extracted, CI |
 | read access t_access, typical | 2.00 ns | - | tt, 1.2 V, 27 C | extracted, `make step-check` |
 | t_wake, RET fall to first access | 150 ns | 150 ns | datasheet value used by every bench | - |

@@ -108,11 +108,11 @@
   loosens safely (CI time, fourth attempt).**
   - Seen on the decks of 7cbdf0d, the extracted column, one thread a run, four to nine runs side
     by side on the 8-core machine (development runs in build/exp/, not kept). macro_low at tt
-    0.95 V with trtol=1 (as committed then) read 512 of 512 in 62.2 min beside the others, against
-    38.4 min alone. Its 17,218 accepted points (5,263 more rejected, 88,014 Newton iterations) lie
-    29% in the first 3 ns after each CLK rise (latch pulse, decode, wordlines), 30% from 5 to
-    10 ns (tap, decision or write, precharge), 10% at the CLK fall where the bench changes the
-    inputs, and 25% in the idle rest of the 40 ns cycle at the 0.5 ns largest step.
+    0.95 V with trtol=1 (as committed then) read 512 of 512 in 62.2 min beside the others. Its
+    17,218 accepted points (5,263 more rejected, 88,014 Newton iterations) lie 29% in the first
+    3 ns after each CLK rise (latch pulse, decode, wordlines), 30% from 5 to 10 ns (tap, decision
+    or write, precharge), 10% at the CLK fall where the bench changes the inputs, and 25% in the
+    idle rest of the 40 ns cycle at the 0.5 ns largest step.
   - Looser step control on the same LOW deck, each stopped with 'timestep too small' 5.5-6.0 ns
     after a CLK rise, where the LOW tap fires: the default trtol with xmu = 0.49 (at 506.0 ns),
     0.45 (785.5 ns), vntol = 1e-5 (345.7 ns), itl4 = 40 (305.7 ns), the sparse solver in place of
@@ -133,8 +133,9 @@
     (the tap's NAND, the amplifier) then switches within one step; once Newton fails there,
     ngspice cuts the step down to 6e-22 s without converging. Beyond that the cause is not
     found. The cost is the devices (4,224 in the macro, every one a PSP instance with its own
-    model card) times the points each access needs, and eight runs side by side take about 1.6
-    times as long as one alone.
+    model card) times the points each access needs, and runs side by side slow each other down:
+    the FAST march at tt 1.08 V took 47.2 min beside four to eight others where CI of f215e51
+    ran it in 31-36 min.
   - trtol=2 does not pay either. In a clean-clone CI run of 72193bc (stopped after 43 min, one
     development run beside it) five FAST marches at trtol=2 read 512 of 512 with Q held 256 of
     256 and took 39-43 min each, nine runs side by side (the sixth, ss 1.32 V, had not ended when
@@ -150,6 +151,11 @@
     (signoff/pending: func_low, ret_data, ci_time).
     What is left is fewer devices in the periphery (ctrl's 22 kit latches of 20 devices each,
     the 36-device write driver in the drawn slice) and runs that share less memory traffic.
+- **The FAST march reads slower than the access bench.** With its worst read time printed
+  (t_read_ns), macro_fast at ss 1.08 V 0 C gives 3.525 ns CLK to Q in CI of 8cd8e55, where
+  macro_access_fast, reading row 15 with solid words, gives 3.457 ns and meets 3.5 ns. Cause: not
+  probed; the march reads the checkerboard on every row, each read after a write of the row
+  before. Not mended: signoff/pending (t_read) keeps it for the access work with wire loads.
 - **In retention PCB was not clamped.** PCB comes from a buf_4 on VDDP, and the clamp on ISO sat
   one stage earlier. With VDDP collapsed the buffer holds nothing: in the VDD ramp PCB rose to
   0.24 V while VDDP sat at 0.11 V. Fix: an NMOS on ISO from PCB itself to VSS in ctrl.

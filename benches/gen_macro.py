@@ -176,6 +176,17 @@ def scoring(reads, label="ok"):
     return lines
 
 
+def clk_to_q(tag, n, start, word, bits):
+    """Control lines that measure CLK's rise before `start` and each Q bit in `bits` crossing half
+    the supply towards its bit of `word` after it, and keep the longest in the vector worst."""
+    lines = [f"meas tran {tag}c{n} when v(clk)=$&vhalf rise=1 from={fmt(start - 0.5e-9)}"]
+    for i in bits:
+        edge = "rise" if (word >> i) & 1 else "fall"
+        lines.append(f"meas tran {tag}q{n}_{i} when v(q{i})=$&vhalf {edge}=1 from={fmt(start)}")
+        lines.append(f"let worst = max(worst, {tag}q{n}_{i} - {tag}c{n})")
+    return lines
+
+
 def read_timing(seq):
     """Control lines for t_read_ns: the worst CLK rise (50%) to Q (50%) over every Q bit that a read
     changes from the read before it, printed only if every read returned the right data."""
@@ -185,11 +196,7 @@ def read_timing(seq):
         start = t + 0.1e-9 - seq.period
         changed = [] if prev is None else [i for i in range(16) if ((word ^ prev) >> i) & 1]
         if changed:
-            lines.append(f"meas tran rc{n} when v(clk)=$&vhalf rise=1 from={fmt(start - 0.5e-9)}")
-        for i in changed:
-            edge = "rise" if (word >> i) & 1 else "fall"
-            lines.append(f"meas tran rq{n}_{i} when v(q{i})=$&vhalf {edge}=1 from={fmt(start)}")
-            lines.append(f"let worst = max(worst, rq{n}_{i} - rc{n})")
+            lines += clk_to_q("r", n, start, word, changed)
         prev = word
     lines += [f"if ok = {len(seq.reads) * 16}", "  let t_read_ns = worst * 1e9", "  print t_read_ns", "end"]
     return lines
@@ -243,11 +250,7 @@ def deck_access(mode):
     lines += scoring(seq.reads)
     lines.append("let worst = 0")
     for n, (t, word) in enumerate(seq.timed):
-        lines.append(f"meas tran tc{n} when v(clk)=$&vhalf rise=1 from={fmt(t - 0.5e-9)}")
-        edge = "rise" if word else "fall"
-        for i in range(16):
-            lines.append(f"meas tran tq{n}_{i} when v(q{i})=$&vhalf {edge}=1 from={fmt(t)}")
-            lines.append(f"let worst = max(worst, tq{n}_{i} - tc{n})")
+        lines += clk_to_q("t", n, t, word, range(16))
     reads = len(seq.reads) * 16
     lines += [f"let bits_ok = ok", "print bits_ok", f"if ok = {reads}",
               "  let t_access_ns = worst * 1e9", "  print t_access_ns", "end", ".endc", ".end"]

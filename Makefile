@@ -147,10 +147,9 @@ alias-run: netlists layout
 	  grep -hE "^(bits_ok|q_hold_ok) = " build/out/spec/macro_fast/*/run.log; } > $(CURDIR)/doc/runs/decoder_alias.txt 2>&1
 	cat doc/runs/decoder_alias.txt
 
-# Whole-macro benches kept out of CI for time (signoff/pending): the march in LOW mode at
-# LOW_CORNERS and LOW_SUPPLIES (LOW_SUPPLIES=0.9 for the stretch row), and the checkerboard and its
-# inverse through retention at every corner, through a configuration that adds them to the
-# sign-off's own.
+# The march in LOW mode, kept out of CI for time (signoff/pending: func_low), at LOW_CORNERS and
+# LOW_SUPPLIES (LOW_SUPPLIES=0.9 for the stretch row), through a configuration that adds it to the
+# sign-off's own. ret-data runs CI's retention data passes (ret_data) alone, at every corner.
 EXTRA := build/extra
 LOW_CORNERS ?= tt
 LOW_SUPPLIES ?= 0.95,1.05
@@ -159,14 +158,13 @@ LOW_J ?= 2
 $(EXTRA)/extra.toml: signoff/westandby.toml
 	@mkdir -p $(EXTRA)
 	@{ $(DEV_CONFIG_HEAD); \
-	   printf '[[bench]]\nname = "macro_low"\ndeck = "benches/macro_low.sp"\nminutes = 150\n'; \
-	   printf '[[bench]]\nname = "macro_ret_data"\ndeck = "benches/macro_ret_data.sp"\nminutes = 150\n'; } > $@
+	   printf '[[bench]]\nname = "macro_low"\ndeck = "benches/macro_low.sp"\nminutes = 150\n'; } > $@
 
 low: netlists layout $(EXTRA)/extra.toml
 	signoff sim $(EXTRA)/extra.toml macro_low --corner $(LOW_CORNERS) --at vdd=$(LOW_SUPPLIES) -j $(LOW_J) --out $(EXTRA)/low
 
-ret-data: netlists layout $(EXTRA)/extra.toml
-	signoff sim $(EXTRA)/extra.toml macro_ret_data --corner tt,ss,ff -j 3 --out $(EXTRA)/ret-data
+ret-data: netlists layout
+	signoff sim signoff/westandby.toml macro_ret_data --corner tt,ss,ff -j 3 --out $(EXTRA)/ret-data
 
 # Step check: a whole-macro bench at tt 1.2 V as committed and again with trtol and the largest
 # step halved; doc/runs/step_check.txt keeps both runs' figures (bits must not move, timing by
@@ -197,6 +195,55 @@ step-check-report:
 	    sed "s/^/$$v: /" $(STEP)/$$v.time; \
 	  done; done; } > doc/runs/step_check.txt
 	cat doc/runs/step_check.txt
+
+# Step check of the retention decks, which print no timing figure and run at trtol=2: macro_ret and
+# macro_ret_data at RET_CORNER as committed and at trtol=1, four runs side by side;
+# doc/runs/step_check_ret.txt keeps their figures (bits, leakage and settled levels must not move)
+# and times.
+STEP_RET := build/step/ret
+RET_CORNER ?= ss
+.PHONY: step-check-ret
+step-check-ret: netlists layout
+	@rm -rf $(STEP_RET) && mkdir -p $(STEP_RET) doc/runs
+	@{ $(DEV_CONFIG_HEAD); } > $(STEP_RET)/step.toml
+	@for b in macro_ret macro_ret_data; do \
+	  sed 's/^\(\.options method=trap klu\) trtol=2$$/\1 trtol=1/' benches/$$b.sp > $(STEP_RET)/$${b}_tight.sp; \
+	  grep -q '^\.options method=trap klu trtol=1$$' $(STEP_RET)/$${b}_tight.sp || { echo "$$b's options line has changed"; exit 1; }; \
+	  printf '[[bench]]\nname = "%s"\ndeck = "benches/%s.sp"\nminutes = 120\n[[bench]]\nname = "%s_tight"\ndeck = "$(STEP_RET)/%s_tight.sp"\nminutes = 120\n' $$b $$b $$b $$b >> $(STEP_RET)/step.toml; \
+	done
+	@for v in macro_ret macro_ret_tight macro_ret_data macro_ret_data_tight; do \
+	  /usr/bin/time -f "wall time %e s, CPU %U s" -o $(STEP_RET)/$$v.time signoff sim $(STEP_RET)/step.toml $$v \
+	    --corner $(RET_CORNER) --out $(STEP_RET)/$$v > $(STEP_RET)/$$v.txt 2>&1 & \
+	done; wait
+	@for v in macro_ret macro_ret_tight macro_ret_data macro_ret_data_tight; do \
+	  grep -qh '^bits_ok = ' $(STEP_RET)/$$v/spec/*/*/run.log || { echo "$$v gave no bits_ok: $(STEP_RET)/$$v.txt"; exit 1; }; \
+	done
+	@{ echo "# make step-check-ret: macro_ret and macro_ret_data at $(RET_CORNER), the extracted column (other blocks on their schematics); each as committed and at trtol=1, four runs side by side"; \
+	  for v in macro_ret macro_ret_tight macro_ret_data macro_ret_data_tight; do \
+	    f=$$(ls $(STEP_RET)/$$v/spec/*/*/run.sp | head -1); \
+	    echo "$$v: $$(grep -h '^\.options method' $$f)"; \
+	    grep -hE '^(bits_ok|ok0|ok1|leak_ua|vddp_ret_v|blr_bias_ret_v) = ' $$(dirname $$f)/run.log | sed "s/^/$$v: /"; \
+	    sed "s/^/$$v: /" $(STEP_RET)/$$v.time; \
+	  done; } > doc/runs/step_check_ret.txt
+	cat doc/runs/step_check_ret.txt
+
+# Each whole-macro bench alone at tt on one thread, one run after another (CPU_BENCHES, at the
+# bench's first supply), with nothing else running: doc/runs/cpu_alone.txt keeps each run's wall
+# and CPU time, for the README's CI time table.
+CPU_ALONE := build/cpu-alone
+CPU_BENCHES ?= wake macro_access_fast macro_access_low macro_power macro_ret macro_ret_data macro_fast
+.PHONY: cpu-alone
+cpu-alone: netlists layout
+	@rm -rf $(CPU_ALONE) && mkdir -p $(CPU_ALONE) doc/runs
+	@{ echo "# make cpu-alone: each bench at tt, one thread, one run at a time, at $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- benches design signoff || echo ' with local changes')"; \
+	  for b in $(CPU_BENCHES); do \
+	    /usr/bin/time -f "wall %e s, CPU %U s user + %S s system" -o $(CPU_ALONE)/$$b.time \
+	      signoff sim signoff/westandby.toml $$b --corner tt -j 1 --out $(CPU_ALONE)/$$b > $(CPU_ALONE)/$$b.txt 2>&1 || \
+	      { echo "$$b failed: $(CPU_ALONE)/$$b.txt" >&2; exit 1; }; \
+	    echo "$$b ($$(ls -d $(CPU_ALONE)/$$b/spec/*/* | wc -l) runs): $$(cat $(CPU_ALONE)/$$b.time)"; \
+	  done; } > $(CPU_ALONE)/report.txt
+	cp $(CPU_ALONE)/report.txt doc/runs/cpu_alone.txt
+	cat doc/runs/cpu_alone.txt
 
 # Step check of read_mc: ss, two mismatch samples in each mode, as committed (largest step 10 ps)
 # and with the largest step at 5 ps; doc/runs/step_check_read_mc.txt keeps both runs' figures and

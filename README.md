@@ -137,8 +137,9 @@ Others:
 | `make signoff` | the whole sign-off, as CI runs it (signoff/column.toml, then signoff/westandby.toml) |
 | `make benches` | rewrites the generated whole-macro decks (benches/gen_macro.py) |
 | `make low` | the march in LOW mode, kept out of CI for time: LOW_CORNERS (default tt) at 0.95 and 1.05 V, or LOW_SUPPLIES=0.9 for the stretch row |
-| `make ret-data` | the retention data passes at tt, ss and ff (kept out of CI for time) |
+| `make ret-data` | the retention data passes (macro_ret_data, row ret_data in CI) alone at tt, ss and ff |
 | `make step-check` | a whole-macro bench as committed and with trtol and the largest step halved (doc/runs/step_check.txt) |
+| `make step-check-ret` | macro_ret and macro_ret_data at RET_CORNER (ss) as committed (trtol=2) and at trtol=1 (doc/runs/step_check_ret.txt) |
 | `make step-check-read-mc` | read_mc at ss, two samples in each mode, as committed (largest step 10 ps) and at 5 ps (doc/runs/step_check_read_mc.txt) |
 | `make ret-edge` | RET swept across a write's CLK edge (doc/runs/ret_edge.txt) |
 | `make alias-run` | the decoder-alias patch through macro_fast (doc/runs/decoder_alias.txt) |

@@ -151,11 +151,51 @@
     (signoff/pending: func_low, ret_data, ci_time).
     What is left is fewer devices in the periphery (ctrl's 22 kit latches of 20 devices each,
     the 36-device write driver in the drawn slice) and runs that share less memory traffic.
+- **Why looser step control stops the marches, and what that leaves (CI time, fifth attempt).**
+  - Seen on the decks of 76fc676 (development runs in build/exp2 to build/exp4, one thread a run,
+    four to nine side by side, not kept). Every stop of the marches at a looser step control has
+    the same form: the step is cut to 6.25e-22 s without a converged point, and ngspice names the
+    first node of the netlist, whatever switches: xbclk.net1, the inner node of the bench's CLK
+    buffer, or clk once that buffer was replaced by a 300 ohm resistor. Before some stops ngspice
+    warned of a singular matrix at an inner node of a kit device (the gate node of a PMOS in the
+    DONE delay cell, the noise node of an NMOS in a ctrl latch) or at a write driver's node.
+  - Tried, each on the LOW march at tt 0.95 V (the default trtol unless said) or the FAST march at
+    ss 1.08 V (the default trtol): every pin buffer of the bench replaced by a 300 ohm resistor
+    (LOW stopped at 945.5 ns, 5.5 ns after a CLK rise, against 305.7 ns before; FAST at 843.3 ns
+    against 703.6 ns); the CLK buffer alone replaced (LOW 945.5 ns); the DONE delay cell
+    (sg13g2_dlygate4sd3_1) replaced by two buffers, a diagnostic deck (LOW 345.7 ns, FAST
+    483.4 ns); rshunt = 1e12 with the resistors (LOW at trtol=3 505.6 ns, FAST 663.4 ns); itl4 =
+    3 and 5 (LOW 305.7 ns); trtol=3 with the resistors (LOW 305.5 ns). The retention data passes at the
+    default trtol with xmu = 0.49 stopped at ss at 323.2 ns, in the first writes.
+  - Cause, as far as the source of ngspice read here goes (imr/ngspice: src/osdi/osdiload.c,
+    src/spicelib/analysis/dctran.c, src/maths/ni/niiter.c, stored versions, not checked against
+    ngspice-45's): a device loaded through OSDI, as every kit MOS (PSP) and rhigh (r3_cmc) is,
+    takes its terminal voltages from the last Newton iterate, and after a Newton failure the
+    transient cuts the step by eight and starts the next solve from that same failed iterate;
+    the built-in devices predict their voltages from the stored states instead. Once one solve
+    diverges at a large step (a regenerative stage switching inside one step: the LOW tap's
+    NAND, a write's end, the amplifiers), every retry starts from the diverged point, and a
+    whole solution gone bad would explain why the first node in the netlist is the one named.
+    No run showed the bad values themselves, and no option of ngspice (node damping acts only in
+    the operating point) restarts Newton from the last accepted point.
+  - Also tried, for the memory traffic of runs side by side: transparent huge pages for ngspice's
+    heap (GLIBC_TUNABLES=glibc.malloc.hugetlb=1), two runs of macro_access_fast at tt each way,
+    eight runs side by side: 998 and 1042 s of CPU against 1019 and 1022 s without; no gain.
+  - What paid: the retention decks print no timing figure, and at trtol=2 read the same bits,
+    leakage and settled levels as at trtol=1 (`make step-check-ret`, doc/runs/step_check_ret.txt;
+    at tt and ff too in development runs: leak_ua 0.0998898 against 0.0998896 uA at tt, 0.938310
+    against 0.938311 uA at ff, CI of 8cd8e55 the trtol=1 side).
+  - Not mended: the marches keep trtol=1 (the FAST march's read time moves 1.5% at trtol=2), the
+    LOW march stays out of CI (signoff/pending: func_low, ci_time), and the retention data
+    passes come into CI as their own row, ret_data.
 - **The FAST march reads slower than the access bench.** With its worst read time printed
   (t_read_ns), macro_fast at ss 1.08 V 0 C gives 3.525 ns CLK to Q in CI of 8cd8e55, where
-  macro_access_fast, reading row 15 with solid words, gives 3.457 ns and meets 3.5 ns. Cause: not
-  probed; the march reads the checkerboard on every row, each read after a write of the row
-  before. Not mended: signoff/pending (t_read) keeps it for the access work with wire loads.
+  macro_access_fast, reading row 15 with solid words, gives 3.457 ns and meets 3.5 ns. Read from
+  that run's measures (its run.log): the eight slowest reads, 3.501-3.525 ns, are all in the
+  march's last element, reads of the inverse checkerboard at rows 7, 11, 3, 5, 6, 2, 1 and 10,
+  each straight after the read of the row above, and their slowest bit is Q1 or Q0; the read of
+  row 15 in the same element is not among them. Cause: not probed (the data pattern, the row or
+  the bit). Not mended: signoff/pending (t_read) keeps it for the access work with wire loads.
 - **In retention PCB was not clamped.** PCB comes from a buf_4 on VDDP, and the clamp on ISO sat
   one stage earlier. With VDDP collapsed the buffer holds nothing: in the VDD ramp PCB rose to
   0.24 V while VDDP sat at 0.11 V. Fix: an NMOS on ISO from PCB itself to VSS in ctrl.

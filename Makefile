@@ -147,9 +147,10 @@ alias-run: netlists layout
 	  grep -hE "^(bits_ok|q_hold_ok) = " build/out/spec/macro_fast/*/run.log; } > $(CURDIR)/doc/runs/decoder_alias.txt 2>&1
 	cat doc/runs/decoder_alias.txt
 
-# The march in LOW mode, kept out of CI for time (signoff/pending: func_low), at LOW_CORNERS and
-# LOW_SUPPLIES (LOW_SUPPLIES=0.9 for the stretch row), through a configuration that adds it to the
-# sign-off's own. ret-data runs CI's retention data passes (ret_data) alone, at every corner.
+# Whole-macro benches kept out of CI for time (signoff/pending): the march in LOW mode at
+# LOW_CORNERS and LOW_SUPPLIES (LOW_SUPPLIES=0.9 for the stretch row), and the checkerboard and its
+# inverse through retention at every corner, through a configuration that adds them to the
+# sign-off's own.
 EXTRA := build/extra
 LOW_CORNERS ?= tt
 LOW_SUPPLIES ?= 0.95,1.05
@@ -158,13 +159,14 @@ LOW_J ?= 2
 $(EXTRA)/extra.toml: signoff/westandby.toml
 	@mkdir -p $(EXTRA)
 	@{ $(DEV_CONFIG_HEAD); \
-	   printf '[[bench]]\nname = "macro_low"\ndeck = "benches/macro_low.sp"\nminutes = 150\n'; } > $@
+	   printf '[[bench]]\nname = "macro_low"\ndeck = "benches/macro_low.sp"\nminutes = 150\n'; \
+	   printf '[[bench]]\nname = "macro_ret_data"\ndeck = "benches/macro_ret_data.sp"\nminutes = 150\n'; } > $@
 
 low: netlists layout $(EXTRA)/extra.toml
 	signoff sim $(EXTRA)/extra.toml macro_low --corner $(LOW_CORNERS) --at vdd=$(LOW_SUPPLIES) -j $(LOW_J) --out $(EXTRA)/low
 
-ret-data: netlists layout
-	signoff sim signoff/westandby.toml macro_ret_data --corner tt,ss,ff -j 3 --out $(EXTRA)/ret-data
+ret-data: netlists layout $(EXTRA)/extra.toml
+	signoff sim $(EXTRA)/extra.toml macro_ret_data --corner tt,ss,ff -j 3 --out $(EXTRA)/ret-data
 
 # Step check: a whole-macro bench at tt 1.2 V as committed and again with trtol and the largest
 # step halved; doc/runs/step_check.txt keeps both runs' figures (bits must not move, timing by
@@ -227,18 +229,21 @@ step-check-ret: netlists layout
 	  done; } > doc/runs/step_check_ret.txt
 	cat doc/runs/step_check_ret.txt
 
-# Each whole-macro bench alone at tt on one thread, one run after another (CPU_BENCHES, at the
-# bench's first supply), with nothing else running: doc/runs/cpu_alone.txt keeps each run's wall
-# and CPU time, for the README's CI time table.
+# Whole-macro benches alone at tt on one thread, one run after another (CPU_BENCHES, every run
+# that signoff makes of each at tt, narrowed by CPU_ARGS such as --at vdd=1.08), with nothing else
+# running: doc/runs/cpu_alone.txt keeps each bench's wall and CPU time, for the README's CI time
+# table.
 CPU_ALONE := build/cpu-alone
 CPU_BENCHES ?= wake macro_access_fast macro_access_low macro_power macro_ret macro_ret_data macro_fast
+CPU_ARGS ?=
 .PHONY: cpu-alone
 cpu-alone: netlists layout
 	@rm -rf $(CPU_ALONE) && mkdir -p $(CPU_ALONE) doc/runs
 	@{ echo "# make cpu-alone: each bench at tt, one thread, one run at a time, at $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- benches design signoff || echo ' with local changes')"; \
+	  echo "# CPU_BENCHES=$(CPU_BENCHES) CPU_ARGS=$(CPU_ARGS)"; \
 	  for b in $(CPU_BENCHES); do \
 	    /usr/bin/time -f "wall %e s, CPU %U s user + %S s system" -o $(CPU_ALONE)/$$b.time \
-	      signoff sim signoff/westandby.toml $$b --corner tt -j 1 --out $(CPU_ALONE)/$$b > $(CPU_ALONE)/$$b.txt 2>&1 || \
+	      signoff sim signoff/westandby.toml $$b --corner tt $(CPU_ARGS) -j 1 --out $(CPU_ALONE)/$$b > $(CPU_ALONE)/$$b.txt 2>&1 || \
 	      { echo "$$b failed: $(CPU_ALONE)/$$b.txt" >&2; exit 1; }; \
 	    echo "$$b ($$(ls -d $(CPU_ALONE)/$$b/spec/*/* | wc -l) runs): $$(cat $(CPU_ALONE)/$$b.time)"; \
 	  done; } > $(CPU_ALONE)/report.txt

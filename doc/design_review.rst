@@ -97,8 +97,8 @@ are from the schematic. A failing case gives the figures of the run that found i
      - a macro that loses every stored 1 scores 256 of 256
      - serious
      - macro_ret holds all zeros (leakage), then the checkerboard and its inverse, each read back with the first read t_wake after RET falls; bits_ok is the worst pass
-     - macro_ret at every corner (CI), row ret_hold; macro_ret_data (`make ret-data`) at tt, ss and ff, outside CI
-     - macro_ret (zeros, CI): 256 of 256 at tt, ss and ff; macro_ret_data on the extracted column (dev): the checkerboard and its inverse each read back 256 of 256 at tt, ss and ff; kept out of CI for time (signoff/pending: ret_data)
+     - macro_ret at every corner (CI), row ret_hold; macro_ret_data at every corner, row ret_data, in CI of 95110bc only (`make ret-data`)
+     - macro_ret (zeros, CI): 256 of 256 at tt, ss and ff; macro_ret_data (CI of 95110bc): the checkerboard and its inverse each read back 256 of 256 at tt, ss and ff; left out of the configuration since, for time (signoff/pending: ret_data)
    * - C2
      - RET rising close to a CLK edge
      - RET rises within a latch delay of a write's CLK rise
@@ -152,9 +152,9 @@ are from the schematic. A failing case gives the figures of the run that found i
      - CI does not fit
      - CI took 82 min without the LOW march
      - serious
-     - KLU; start-up cut from 550 to 300 ns (t_wake 150 ns); the retention data passes in macro_ret; a lighter FAST tap
-     - .ci/run prints its wall and CPU time and each whole-macro run's time; README table of bench times
-     - missed: CI takes 72.5 min and 555.8 min of CPU time (clean clone of 8cd8e55), over the 60 min budget, although macro_low and macro_ret_data are out of it; a FAST march takes 49-58 min (2938-3461 s) in CI and a LOW march 62.2 min beside four to eight other runs, so with every row CI would need some 100 min (signoff/pending: func_low, ret_data, ci_time)
+     - KLU; start-up cut from 550 to 300 ns (t_wake 150 ns); a lighter FAST tap; the retention decks at trtol=2 (`make step-check-ret`); CI starts twice the cores as jobs
+     - .ci/run prints its wall and CPU time and each whole-macro run's wall and CPU time; README table of bench times
+     - missed: CI of 95110bc with the retention data passes took 6418 s (107.0 min) and 751.7 CPU-minutes; the configuration leaves them out again, as in CI of 8cd8e55 (72.5 min, 555.8 CPU-minutes), over the 60 min budget either way, and the LOW march would add some 430 CPU-minutes (signoff/pending: func_low, ret_data, ci_time)
    * - F6
      - Retention data and RET against CLK untested
      - macro_ret stored only zeros; no bench moved RET across a write's CLK edge
@@ -369,9 +369,9 @@ are from the schematic. A failing case gives the figures of the run that found i
      - The LOW march and the data passes run outside CI (review of the landed macro)
      - func_low is pending and macro_ret_data runs outside CI, so in CI ret_hold stores only zeros, which Q's isolation forces anyway: a macro that loses stored ones in retention passes CI (case C1 again)
      - serious
-     - cheaper whole-macro runs, the data passes in macro_ret, every march in CI. Tried and recorded in doc/failures.md (CI time, fourth attempt): looser step control on the marches (the default trtol, trtol=3 and xmu, vntol, itl4, gear, the sparse solver) stops them where the LOW tap or the amplifier switches, trtol=2 moved the FAST march's read time by 1.5%, and the data passes folded into macro_ret took over 42 min a run; read_mc's largest step went to 10 ps
-     - CI: func_low, func_low_0v9 and ret_hold (zeros, checkerboard, inverse) judged in signoff/westandby.toml; .ci/run's wall and CPU time
-     - missed: the LOW march and the data passes stay out of CI (signoff/pending: func_low, ret_data, ci_time), as with them CI would take some 100 min
+     - cheaper whole-macro runs, the data passes in macro_ret, every march in CI. Tried and recorded in doc/failures.md (CI time, fourth attempt): looser step control on the marches (the default trtol, trtol=3 and xmu, vntol, itl4, gear, the sparse solver) stops them where the LOW tap or the amplifier switches, trtol=2 moved the FAST march's read time by 1.5%, and the data passes folded into macro_ret took over 42 min a run; read_mc's largest step went to 10 ps. Fifth attempt (doc/failures.md): the stops at a looser step control all look like one failed Newton solve that every shorter step restarts from (ngspice's OSDI devices take their voltages from the last iterate); the bench's pin buffers, the DONE delay cell, rshunt, itl4 and huge pages changed nothing; the retention decks went to trtol=2; the data passes ran in CI once as their own row, ret_data
+     - CI: func_low, func_low_0v9, ret_hold (zeros) and the checkerboard and its inverse judged in signoff/westandby.toml; .ci/run's wall and CPU time
+     - missed: CI of 95110bc judged the checkerboard and its inverse through retention at every corner (row ret_data: 256 of 256 at tt, ss and ff), but its three runs started 25 min in, after the locked rows, and CI took 107.0 min, so the configuration leaves them out again; the LOW march stays out (signoff/pending: func_low, ret_data, ci_time)
    * - G6
      - The controller fails a clean memory when RET is short (review of the landed macro)
      - RET pulses of one or two cycles during the march make the march C- controller fail a memory without a fault (a bench kept outside the project); by reading rtl/march_bist.sv, after a lost operation the controller replays from it although the operations issued after it completed, so a replayed read sees data that a later write changed
@@ -383,9 +383,9 @@ are from the schematic. A failing case gives the figures of the run that found i
      - Figures from runs that no target repeats (review of the landed macro)
      - the LOW march at ss and ff and at 1.05 V, and the data passes, were stated in the README, the datasheet and this table from development runs, while `make low` runs only tt at 0.95 V and doc/runs/ holds no record of them; other figures named a development run or none
      - lesser
-     - every figure in the README, the datasheet and this table names a committed run or the make target that makes it; figures that no target repeats were taken out (the access split along its path, the planted faults' margins, model_agree's time in CI), and the wake in LOW is repeated by `make wake-low` (doc/runs/wake_low.txt); the LOW march and data-pass figures come from CI once G5 is closed
-     - tests/test_doc_runs.py (`make test`): every make target and doc/runs/ or doc/img/ file that the three documents name exists, every row of the README's results table names CI, a make target or a doc/runs/ record, and only the LOW march and data-pass rows name runs outside CI and its targets
-     - the test passes; the LOW march and data-pass figures wait on CI (G5)
+     - every figure in the README, the datasheet and this table names a committed run or the make target that makes it; figures that no target repeats were taken out (the access split along its path, the planted faults' margins, model_agree's time in CI), and the wake in LOW is repeated by `make wake-low` (doc/runs/wake_low.txt); the data-pass figures come from the CI run that held them (95110bc), and the LOW march's will once G5 is closed
+     - tests/test_doc_runs.py (`make test`): every make target and doc/runs/ or doc/img/ file that the three documents name exists, every row of the README's results table names CI, a make target or a doc/runs/ record, and only the LOW march's rows name runs outside CI and its target
+     - the test passes; the data-pass figures come from CI of 95110bc; the LOW march's wait on CI (G5)
    * - G8
      - The datasheet promises RET at any time (review of the landed macro)
      - ret_edge swept eight points across a write only; at ss the boundary lies between 0.5 and 1 ns with no point inside (doc/runs/ret_edge.txt), and RET across a read was never simulated

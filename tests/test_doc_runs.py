@@ -8,9 +8,8 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DOCS = ("README.md", "doc/datasheet.md", "doc/design_review.rst")
 
-# rows that stand on development runs until CI gives their figures (G5): the LOW march and the
-# retention data passes
-WAITING_ON_CI = ("macro_low", "macro_ret_data", "make low", "make ret-data")
+# rows that stand on development runs until CI gives their figures (G5): the LOW march
+WAITING_ON_CI = ("macro_low", "make low")
 DEV = re.compile(r"\bdev\b|development run")
 MAKE = re.compile(r"\bmake ([a-z][a-z0-9-]*)")
 # English after "make", not targets

@@ -6,7 +6,9 @@ SPEED pin, and a RET pin that gates the periphery off and holds the data at a le
 1.5 uA (1.32 V, fast corner, 85 C). Every block is in transistors, the critical column slice is
 drawn in Magic and its extraction runs in every whole-macro bench, and the macro writes and reads
 its pattern in FAST at every corner in CI, and in LOW at every corner in runs outside CI (the
-LOW march is kept out of CI for time, signoff/pending). A Python model predicts the bitline swing
+LOW march is kept out of CI for time, signoff/pending). It holds zeros through retention at every
+corner in CI, and the checkerboard and its inverse in one CI run that the configuration leaves
+out since, for time. A Python model predicts the bitline swing
 at sense enable, the read bit-error rate and the retention leakage against temperature, and agrees
 with the extracted slice within 6.1%. A march C- self-test controller in SystemVerilog comes with
 its cocotb bench, reset test and OpenROAD flow. The datasheet is doc/datasheet.md.
@@ -44,17 +46,18 @@ Figures from `.ci/run` on a clean clone of commit f215e51 (HOME unset), the extr
 every bench, unless the run column names another; the runs of d6f4e9d and b3a38ef before it, with
 the same circuits, gave the same figures where they completed. CI of 8cd8e55 gave the same
 figures again for func_fast, ret_hold, leak_ret, leak_ret_typ, t_access_fast, t_access_low,
-p_active and the wake rows, and adds the march's read time. "dev" marks a `signoff sim` run of
-the same bench.
+p_active and the wake rows, and adds the march's read time. CI of 95110bc gave the same figures
+again for every row (the leakage within 0.0002%, with macro_ret now at trtol=2), and ran the retention data passes as the row ret_data, which the
+configuration leaves out again for time. "dev" marks a `signoff sim` run of the same bench.
 
 | row | limit | figure | run |
 |---|---|---|---|
 | func_tt: march, FAST, tt, 1.08 / 1.32 V | 512 of 512 bits | 512 and 512 | CI, macro_fast |
 | func_fast: march, FAST, every corner | 512 bits | 512 at tt, ss and ff, each at 1.08 and 1.32 V; Q held through the writes (q_hold) 256 of 256 in all six; worst CLK to Q over the march's reads (t_read_ns) 3.525 ns at ss 1.08 V 0 C, 2.632 at tt 1.08 V, 2.006 at ff 1.08 V | CI of 8cd8e55, macro_fast |
-| func_low: march, LOW, 0.95-1.05 V | 512 bits | 512 at tt, ss and ff, each at 0.95 and 1.05 V; Q held 256 of 256 in all six; kept out of CI for time (signoff/pending) | dev, macro_low |
+| func_low: march, LOW, 0.95-1.05 V | 512 bits | 512 at tt, ss and ff, each at 0.95 and 1.05 V; Q held 256 of 256 in all six; kept out of CI for time (signoff/pending) | dev, `make low` with LOW_CORNERS=tt,ss,ff |
 | func_low_0v9 (stretch), tt 0.9 V | 512 bits | not run | - |
 | ret_hold: zeros through retention | 256 bits | 256 at tt, ss and ff | CI, macro_ret |
-| ret_data (a bench outside CI, signoff/pending): the checkerboard and its inverse through retention | 256 bits each | 256 and 256 at tt, ss and ff | dev, macro_ret_data |
+| ret_data (left out of CI's configuration for time, signoff/pending): the checkerboard and then its inverse through 20 us of retention, the first read t_wake after RET falls | 256 bits, the worse pass | 256 at tt, ss and ff, both passes | CI of 95110bc, macro_ret_data as the row ret_data |
 | t_access_fast, ss 1.08 V, 0 / 85 C | 3.5 ns | 3.457 / 3.387 ns (row 15 and solid words); the march reads slower, up to 3.525 ns at ss 1.08 V 0 C (func_fast row, signoff/pending: t_read) | CI, macro_access_fast; CI of 8cd8e55 gives 3.457 ns at 0 C again |
 | t_access_low, ss 0.95 V, 0 / 85 C | 12 ns | 9.119 / 8.291 ns | CI, macro_access_low |
 | rsnm: read SNM, worst of 40, tt 0.95 V | 70 mV | 186.0 mV (cell schematic) | CI, cell_margins |
@@ -89,34 +92,40 @@ step of 0.5 ns and KLU (benches/gen_macro.py). `make step-check` (doc/runs/step_
 macro_access_fast at tt with trtol and the largest step halved on the extracted column: t_access
 2.0031 against 1.9978 ns (0.27%), bits unchanged. read_mc steps at most 10 ps, and
 `make step-check-read-mc` (doc/runs/step_check_read_mc.txt) keeps its figures within 0.31% of a
-run at 5 ps. Looser step control for the marches was tried and recorded in doc/failures.md: the
-default trtol and trtol=3 stop them, and trtol=2 moved the FAST march's read time by 1.5%.
+run at 5 ps. The retention decks print no timing figure and run at trtol=2; `make step-check-ret`
+(doc/runs/step_check_ret.txt) gives the same bits at ss at trtol=1, VDDP and BLR_BIAS in RET
+within 0.01 mV and the leakage within 0.0002% (53.363 nA), for 10% (macro_ret) and 22%
+(macro_ret_data) more CPU time (2236 against 2023 s and 3562 against 2931 s, four runs side by
+side). Looser step control for the marches was tried and recorded in
+doc/failures.md: the default trtol and trtol=3 stop them, and trtol=2 moved the FAST march's
+read time by 1.5%.
 
 ## CI time
 
-| bench (runs in CI) | simulated | wall time each in CI | run |
-|---|---|---|---|
-| macro_fast (6) | 0.3 us start, 64 accesses | 49-58 min (2938-3461 s) | CI of 8cd8e55 |
-| macro_ret (3) | 0.3 us start, 32 accesses, 0.4 ms in RET | 39-43 min (2336-2554 s) | CI of 8cd8e55 |
-| macro_access_fast (2), macro_access_low (2), macro_power (1), wake (3) | 0.3-0.7 us | 8-11 min (485-661 s) for the access and power runs, 4-4.5 min (239-266 s) for wake | CI of 8cd8e55 |
-| bist_flow | the OpenROAD flow and two timing runs | 103 s | CI of f215e51 |
-| macro_access_fast alone at tt, one thread | 0.3 us start, 8 accesses | 6.6 min | make step-check |
-| macro_fast at tt 1.08 V, one thread, four to eight other runs beside it | 0.3 us start, 64 accesses | 47.2 min | `make tt` (one of its two runs) |
-| macro_low (not in CI) at tt 0.95 V, one thread, four to eight other runs beside it | 0.3 us start, 64 accesses at 25 MHz | 62.2 min | `make low` |
+| bench | runs in CI | simulated | each run in CI of 95110bc: wall, CPU | alone at tt, one thread |
+|---|---|---|---|---|
+| macro_fast | 6 | 0.3 us start, 64 accesses | 86-92 min wall, 48.0-54.1 min CPU | not measured alone on this commit (`make cpu-alone` was not run) |
+| macro_ret (trtol=2) | 3 | 0.3 us start, 32 accesses, 0.4 ms in RET | 67-74 min wall, 33.3-38.1 min CPU | not measured alone; 33.7 min at ss with three others beside it (`make step-check-ret`) |
+| macro_ret_data (trtol=2; in CI of 95110bc only) | 3 | 0.3 us start, 64 accesses, two 20 us RET holds | 74-79 min wall, 50.5-54.2 min CPU | not measured alone; 48.9 min at ss with three others beside it (`make step-check-ret`) |
+| macro_access_fast, macro_access_low | 2 and 2 | 0.3 us start, 8 accesses | 18-25 min wall, 8.4-11.9 min CPU | macro_access_fast 6.6 min (`make step-check`, its committed run) |
+| macro_power | 1 | 0.3 us start, 9 accesses | 19 min wall, 9.6 min CPU | not measured alone |
+| wake | 3 | a VDD ramp, the wake, one write and one read | 7-8 min wall, 3.3-3.8 min CPU | not measured alone |
+| macro_low (not in CI) | - | 0.3 us start, 64 accesses at 25 MHz | - | 62.2 min at tt 0.95 V with four to eight others beside it (`make low`) |
 
-CI's wall time on a clean clone of 8cd8e55 with HOME unset: 4347 s (72.5 min) on the 8-core
-machine with nothing beside it, and 555.8 min of CPU time (.ci/run prints both, and each
-whole-macro run's time), over the 60 min and 420 CPU-minute budget. The six FAST marches
-and the three retention runs start together (one job more than the cores), so the longest of
-them ends 58 min into the sign-off; the same marches took 31-36 min in CI of f215e51, eight runs
-side by side. CI runs every row but the LOW march and the retention data
-passes (signoff/pending: func_low, ret_data, ci_time). With their ten runs CI would need some
-100 min on eight cores, past the 60 min budget and the 90 min that keeps a loaded machine inside
-CI's two hours. The step control and the retention bench were tried looser and are recorded in
-doc/failures.md (CI time, fourth attempt). The levers left are fewer periphery devices (36 in
-each write driver, 440 in the 22 kit latches) and runs that share less memory traffic: runs side
-by side slow each other down, the FAST march at tt taking 47.2 min beside four to eight others
-against 31-36 min in CI of f215e51.
+CI's wall time on a clean clone of 95110bc with HOME unset: 6418 s (107.0 min) on the 8-core
+machine with nothing beside it, and 751.7 min of CPU time (.ci/run prints both, and each
+whole-macro run's wall time and its CPU time sampled from /proc every 5 s). That run held the
+retention data passes as the row ret_data, with twice the cores as jobs. signoff starts the
+project's own rows after the locked ones, so the three data passes started 25 min in and
+ended 103 min in, 11 min after the last march: too near CI's two hours for a machine slower than this one. The configuration leaves them
+out again (signoff/pending: ret_data) and starts one job more than the cores, as CI of 8cd8e55
+did (72.5 min, 555.8 CPU-minutes); this configuration has not run whole in CI since. Both are
+over the 60 min and 420 CPU-minute budget (signoff/pending: ci_time), and the LOW march's seven
+runs would add some 430 CPU-minutes more (func_low). What was tried is in doc/failures.md (CI
+time, third to fifth attempts): looser step control stops the marches (the fifth attempt traces
+the stops to the way ngspice restarts a failed step with its OSDI devices), and the retention
+decks now run at trtol=2. Runs side by side slow each other down: macro_ret_data at ss took
+3036 s of CPU in CI against 2931 s with three others beside it (`make step-check-ret`).
 
 ## Commands
 
@@ -137,7 +146,7 @@ Others:
 | `make signoff` | the whole sign-off, as CI runs it (signoff/column.toml, then signoff/westandby.toml) |
 | `make benches` | rewrites the generated whole-macro decks (benches/gen_macro.py) |
 | `make low` | the march in LOW mode, kept out of CI for time: LOW_CORNERS (default tt) at 0.95 and 1.05 V, or LOW_SUPPLIES=0.9 for the stretch row |
-| `make ret-data` | the retention data passes (macro_ret_data, row ret_data in CI) alone at tt, ss and ff |
+| `make ret-data` | the retention data passes (macro_ret_data) at tt, ss and ff (out of CI's configuration for time) |
 | `make step-check` | a whole-macro bench as committed and with trtol and the largest step halved (doc/runs/step_check.txt) |
 | `make step-check-ret` | macro_ret and macro_ret_data at RET_CORNER (ss) as committed (trtol=2) and at trtol=1 (doc/runs/step_check_ret.txt) |
 | `make step-check-read-mc` | read_mc at ss, two samples in each mode, as committed (largest step 10 ps) and at 5 ps (doc/runs/step_check_read_mc.txt) |

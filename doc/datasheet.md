@@ -52,7 +52,7 @@ may start t_wake after RET falls. Q is undefined after waking until the first re
 | march over the checkerboard and its inverse, FAST (512 bits read) | 512 of 512; Q held through the writes 256 of 256 | tt, ss and ff, each at 1.08 and 1.32 V | extracted, CI (macro_fast) |
 | the same march, LOW | 512 of 512; Q held 256 of 256 | tt, ss and ff, each at 0.95 and 1.05 V | extracted, development runs (`make low` and the same bench at every corner); not in CI for time |
 | zeros held through 0.4 ms of retention | 256 of 256 | tt, ss and ff | extracted, CI (macro_ret) |
-| checkerboard and inverse held through 20 us of retention, first read t_wake after RET falls | 256 of 256 in each pass | tt, ss and ff | extracted, development runs (`make ret-data`); not in CI for time |
+| checkerboard and inverse held through 20 us of retention, first read t_wake after RET falls | 256 of 256 in each pass | tt, ss and ff | extracted, CI of 95110bc (macro_ret_data; left out of CI since, for time) |
 | write and read right after waking, 150 ns after RET falls | right | tt, ss and ff | extracted, CI (wake) |
 
 ## Timing

@@ -185,9 +185,13 @@
     leakage and settled levels as at trtol=1 (`make step-check-ret`, doc/runs/step_check_ret.txt;
     at tt and ff too in development runs: leak_ua 0.0998898 against 0.0998896 uA at tt, 0.938310
     against 0.938311 uA at ff, CI of 8cd8e55 the trtol=1 side).
-  - Not mended: the marches keep trtol=1 (the FAST march's read time moves 1.5% at trtol=2), the
-    LOW march stays out of CI (signoff/pending: func_low, ci_time), and the retention data
-    passes come into CI as their own row, ret_data.
+  - Not mended: the marches keep trtol=1 (the FAST march's read time moves 1.5% at trtol=2) and
+    the LOW march stays out of CI (signoff/pending: func_low, ci_time). The retention data passes
+    ran in CI once as the project's own row ret_data (CI of 95110bc, twice the cores as jobs):
+    256 of 256 at every corner, but signoff starts the project's rows after the locked ones, so
+    they started 25 min in and ended 11 min after the last march, and CI took 6418 s (107.0 min)
+    and 751.7 CPU-minutes. They are left out again (signoff/pending: ret_data); started with the
+    marches, they would cost some 150 CPU-minutes of CI's.
 - **The FAST march reads slower than the access bench.** With its worst read time printed
   (t_read_ns), macro_fast at ss 1.08 V 0 C gives 3.525 ns CLK to Q in CI of 8cd8e55, where
   macro_access_fast, reading row 15 with solid words, gives 3.457 ns and meets 3.5 ns. Read from

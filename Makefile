@@ -204,6 +204,7 @@ step-check-report:
 # and times.
 STEP_RET := build/step/ret
 RET_CORNER ?= ss
+STEP_RET_RUNS := macro_ret macro_ret_tight macro_ret_data macro_ret_data_tight
 .PHONY: step-check-ret
 step-check-ret: netlists layout
 	@rm -rf $(STEP_RET) && mkdir -p $(STEP_RET) doc/runs
@@ -213,15 +214,15 @@ step-check-ret: netlists layout
 	  grep -q '^\.options method=trap klu trtol=1$$' $(STEP_RET)/$${b}_tight.sp || { echo "$$b's options line has changed"; exit 1; }; \
 	  printf '[[bench]]\nname = "%s"\ndeck = "benches/%s.sp"\nminutes = 120\n[[bench]]\nname = "%s_tight"\ndeck = "$(STEP_RET)/%s_tight.sp"\nminutes = 120\n' $$b $$b $$b $$b >> $(STEP_RET)/step.toml; \
 	done
-	@for v in macro_ret macro_ret_tight macro_ret_data macro_ret_data_tight; do \
+	@for v in $(STEP_RET_RUNS); do \
 	  /usr/bin/time -f "wall time %e s, CPU %U s" -o $(STEP_RET)/$$v.time signoff sim $(STEP_RET)/step.toml $$v \
 	    --corner $(RET_CORNER) --out $(STEP_RET)/$$v > $(STEP_RET)/$$v.txt 2>&1 & \
 	done; wait
-	@for v in macro_ret macro_ret_tight macro_ret_data macro_ret_data_tight; do \
+	@for v in $(STEP_RET_RUNS); do \
 	  grep -qh '^bits_ok = ' $(STEP_RET)/$$v/spec/*/*/run.log || { echo "$$v gave no bits_ok: $(STEP_RET)/$$v.txt"; exit 1; }; \
 	done
 	@{ echo "# make step-check-ret: macro_ret and macro_ret_data at $(RET_CORNER), the extracted column (other blocks on their schematics); each as committed and at trtol=1, four runs side by side"; \
-	  for v in macro_ret macro_ret_tight macro_ret_data macro_ret_data_tight; do \
+	  for v in $(STEP_RET_RUNS); do \
 	    f=$$(ls $(STEP_RET)/$$v/spec/*/*/run.sp | head -1); \
 	    echo "$$v: $$(grep -h '^\.options method' $$f)"; \
 	    grep -hE '^(bits_ok|ok0|ok1|leak_ua|vddp_ret_v|blr_bias_ret_v) = ' $$(dirname $$f)/run.log | sed "s/^/$$v: /"; \

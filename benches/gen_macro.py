@@ -129,8 +129,9 @@ def fmt(t):
 # tap and in FAST reads, and trtol=2 moved the FAST march's read time by 1.5% (doc/failures.md).
 # `make step-check` reruns a bench with trtol and the largest step halved; doc/runs/step_check.txt
 # keeps the result. The retention decks print no timing figure and run at trtol=2: their bits,
-# leakage and settled levels equal those of trtol=1 at every corner (`make step-check-ret`,
-# doc/runs/step_check_ret.txt), and a run costs 10% (macro_ret) to 18% (macro_ret_data) less CPU.
+# leakage and settled levels equal those of trtol=1 at ss (`make step-check-ret`,
+# doc/runs/step_check_ret.txt) and, in development runs, at tt and ff (doc/failures.md), and a run
+# costs 10% (macro_ret) to 18% (macro_ret_data) less CPU.
 TRTOL = 1
 TRTOL_RET = 2
 TMAX = 0.5e-9

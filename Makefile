@@ -276,24 +276,36 @@ step-check-read-mc: netlists layout
 	  done; } > doc/runs/step_check_read_mc.txt
 	cat doc/runs/step_check_read_mc.txt
 
-# RET against a write's CLK edge (design review F6, case C2): benches/ret_edge.sp at tt, ss and ff with RET
-# rising tret after the CLK rise, in steps; doc/runs/ret_edge.txt keeps, for each step, the word
-# read back (15450 old, 50085 new), whether it is the new one, and edge_ok.
-RET_EDGE_STEPS ?= -3e-10,0,3e-10,3.5e-10,4e-10,5e-10,1e-9,2e-9
+# RET against the CLK edge of a write and of a read (design review F6, G8, case C2):
+# benches/ret_edge.sp at tt, ss and ff with RET rising tret after the CLK rise of a write to row 5,
+# in steps, and the same deck with that access made a read (WE low from 345 ns, written here to
+# build/ret_edge/ret_edge_read.sp: only the old word is right). doc/runs/ret_edge.txt keeps, for
+# each step, the word read back (15450 old, 50085 new), whether it is the new one, and edge_ok.
+RET_EDGE_STEPS ?= -3e-10,0,3e-10,4e-10,5e-10,6e-10,7e-10,8e-10,9e-10,1e-9,2e-9
 RET_EDGE_CORNERS ?= tt,ss,ff
+RET_EDGE_J ?= 6
 .PHONY: ret-edge ret-edge-report
 ret-edge: netlists layout
 	@rm -rf build/ret_edge && mkdir -p build/ret_edge
+	@sed -e '1s/.*/* ret_edge_read: whole macro, FAST; RET rises tret after the CLK rise of a read, then the word and its neighbours are read back (tret comes from the run)/' \
+	     -e 's/^\(Vwe SWE 0 PWL(0 0 295.0000n 0 295.1000n {vdd}\) 535.0000n {vdd} 535.1000n 0)$$/\1 345.0000n {vdd} 345.1000n 0)/' \
+	     -e 's/^let edge_ok = (word eq 15450) + (word eq 50085)$$/let edge_ok = (word eq 15450)/' \
+	     benches/ret_edge.sp > build/ret_edge/ret_edge_read.sp
+	@test $$(diff benches/ret_edge.sp build/ret_edge/ret_edge_read.sp | grep -c '^>') -eq 3 || { echo "ret_edge.sp has changed: the read deck's three edits no longer apply"; exit 1; }
 	@{ $(DEV_CONFIG_HEAD); \
-	   printf '[[bench]]\nname = "ret_edge"\ndeck = "benches/ret_edge.sp"\nminutes = 60\n'; } > build/ret_edge/edge.toml
-	-signoff sim build/ret_edge/edge.toml ret_edge --corner $(RET_EDGE_CORNERS) --at tret=$(RET_EDGE_STEPS) -j 3 --out build/ret_edge/out > build/ret_edge/sim.txt 2>&1
+	   printf '[[bench]]\nname = "ret_edge"\ndeck = "benches/ret_edge.sp"\nminutes = 60\n'; \
+	   printf '[[bench]]\nname = "ret_edge_read"\ndeck = "build/ret_edge/ret_edge_read.sp"\nminutes = 60\n'; } > build/ret_edge/edge.toml
+	-signoff sim build/ret_edge/edge.toml ret_edge --corner $(RET_EDGE_CORNERS) --at tret=$(RET_EDGE_STEPS) -j $(RET_EDGE_J) --out build/ret_edge/out > build/ret_edge/sim.txt 2>&1
+	-signoff sim build/ret_edge/edge.toml ret_edge_read --corner $(RET_EDGE_CORNERS) --at tret=$(RET_EDGE_STEPS) -j $(RET_EDGE_J) --out build/ret_edge/out_read > build/ret_edge/sim_read.txt 2>&1
 	$(MAKE) ret-edge-report
 
 ret-edge-report:
 	@mkdir -p doc/runs
-	@{ echo "# make ret-edge: benches/ret_edge.sp at $(RET_EDGE_CORNERS) (tt 1.2 V 27 C, ss 1.08 V 0 C, ff 1.32 V 85 C), the extracted column with the other blocks on their schematics; one run a step, tret in seconds"; \
-	  for d in build/ret_edge/out/spec/ret_edge/*/; do \
-	    echo "$$(basename $$d): $$(grep -hE '^(word|word_new|edge_ok) = ' $$d/run.log | awk '{printf "%s %g  ", $$1, $$3}')"; \
+	@{ echo "# make ret-edge at $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- benches design || echo ' with local changes'): benches/ret_edge.sp (RET across a write) and its read variant at $(RET_EDGE_CORNERS) (tt 1.2 V 27 C, ss 1.08 V 0 C, ff 1.32 V 85 C), the extracted column with the other blocks on their schematics; one run a step, tret in seconds; a step with no figures did not complete"; \
+	  for b in ret_edge:out ret_edge_read:out_read; do \
+	    for d in build/ret_edge/$${b#*:}/spec/$${b%%:*}/*/; do \
+	      echo "$${b%%:*} $$(basename $$d): $$(grep -hE '^(word|word_new|edge_ok) = ' $$d/run.log | awk '{printf "%s %g  ", $$1, $$3}')"; \
+	    done; \
 	  done; } > doc/runs/ret_edge.txt
 	cat doc/runs/ret_edge.txt
 

@@ -382,6 +382,56 @@ def deck_power():
     return lines
 
 
+def deck_order():
+    """End of an access (design review G2): writes to rows 5 and 15, then reads of both. For each
+    write, the written row's two wordlines must be below 10% of VDD before WEN leaves 90%, and WEN
+    below 10% before PCB leaves 90% (precharge turning on); for each read, WL1 below 10% before PCB
+    leaves 90%. Each figure is the smallest gap over the accesses, in ps."""
+    period = 10e-9
+    seq = Sequence(period, speed=1)
+    ops = [("w", 5, pattern(5)), ("w", 15, 0xFFFF), ("r", 15, 0xFFFF), ("r", 5, pattern(5))]
+    starts = []
+    for op in ops:
+        starts.append(seq.t)
+        seq.access(*op)
+    seq.idle()
+    tstop = seq.t
+    lines = header("macro_order", "whole macro, FAST, the end of two writes and two reads: wl_to_wen_ps, "
+                   "wen_to_pcb_ps and read_wl_to_pcb_ps = smallest gap between a wordline below 10% of VDD, "
+                   "WEN below 90% or 10% and PCB below 90%")
+    lines += frame(seq, DUT, ONE_SUPPLY)
+    core = "xdut.xcore"
+    lines += ["", ".control", "set num_threads=1",
+              f"save v(vdd) v(clk) {SAVE_Q} v({core}.wen) v({core}.pcb) v({core}.dwl) "
+              + " ".join(f"v({core}.wl{k}_{r})" for r in (5, 15) for k in (1, 2)),
+              tran(tstop),
+              f"meas tran vddv find v(vdd) at={fmt(tstop - 1e-9)}",
+              "let v10 = 0.1*vddv", "let v90 = 0.9*vddv", "let vhalf = vddv/2"]
+    lines += scoring(seq.reads)
+    lines += ["let bits_ok = ok", "print bits_ok",
+              "let wl_to_wen = 1", "let wen_to_pcb = 1", "let read_wl_to_pcb = 1"]
+    for n, ((op, row, word), start) in enumerate(zip(ops, starts)):
+        frm = f"from={fmt(start)}"
+        lines.append(f"meas tran clk{n} when v(clk)=$&vhalf rise=1 from={fmt(start - 0.5e-9)}")
+        lines.append(f"meas tran pcb{n} when v({core}.pcb)=$&v90 fall=1 {frm}")
+        lines.append(f"meas tran wla{n} when v({core}.wl1_{row})=$&v10 fall=1 {frm}")
+        if op == "w":
+            lines += [f"meas tran wlb{n} when v({core}.wl2_{row})=$&v10 fall=1 {frm}",
+                      f"meas tran wen{n}a when v({core}.wen)=$&v90 fall=1 {frm}",
+                      f"meas tran wen{n}b when v({core}.wen)=$&v10 fall=1 {frm}",
+                      f"let wl_to_wen = min(wl_to_wen, wen{n}a - max(wla{n}, wlb{n}))",
+                      f"let wen_to_pcb = min(wen_to_pcb, pcb{n} - wen{n}b)",
+                      f"print (max(wla{n}, wlb{n}) - clk{n})*1e12 (wen{n}a - clk{n})*1e12 (wen{n}b - clk{n})*1e12 "
+                      f"(pcb{n} - clk{n})*1e12"]
+        else:
+            lines += [f"let read_wl_to_pcb = min(read_wl_to_pcb, pcb{n} - wla{n})",
+                      f"print (wla{n} - clk{n})*1e12 (pcb{n} - clk{n})*1e12"]
+    lines += ["let wl_to_wen_ps = wl_to_wen*1e12", "let wen_to_pcb_ps = wen_to_pcb*1e12",
+              "let read_wl_to_pcb_ps = read_wl_to_pcb*1e12",
+              "print wl_to_wen_ps wen_to_pcb_ps read_wl_to_pcb_ps", ".endc", ".end"]
+    return lines
+
+
 DECKS = {
     "macro_fast": lambda: deck_pattern("fast"),
     "macro_low": lambda: deck_pattern("low"),
@@ -390,6 +440,7 @@ DECKS = {
     "macro_ret": deck_ret,
     "macro_ret_data": lambda: deck_ret(data=True),
     "macro_power": deck_power,
+    "macro_order": deck_order,
 }
 
 

@@ -1,6 +1,6 @@
 * ctrl: input latches and the self-timed access, on VDDP (kit sg13g2 cells)
 .subckt ctrl CLK EN WE A0 A1 A2 A3
-+ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 SPEED RET ISO DONE
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 SPEED RET ISO DONE DWL
 + AL0 AL1 AL2 AL3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
 + ACT WR RD SPD PCB WEN BUSYC VDDP VSS
 
@@ -54,19 +54,26 @@ Xdd3 BD3 BD2 VDDP VSS sg13g2_inv_1
 Xact ACTR BUSY BD3 VDDP VSS sg13g2_and2_1
 Xactb ACT ACTR VDDP VSS sg13g2_buf_2
 
-* PCB and WEN follow BUSY two gate delays past the fall of ACT
-Xt1 BT1 BUSY VDDP VSS sg13g2_inv_1
-Xt2 BT2 BT1 VDDP VSS sg13g2_inv_1
-Xt3 PCBN BUSY BT2 VDDP VSS sg13g2_nor2_1
-* precharge on in RET: PCBR held at 0 by the NOR's NMOS on ISO; 17 precharge gates and wire, 60 fF
+* end of an access in the order wordlines, WEN, precharge. PCBR falls only once BUSY and the dummy
+* wordline are both low: DWL is a WL1 copy driven from the same ACTB, so the wordlines are off.
+Xt3 PCBN BUSY DWL VDDP VSS sg13g2_nor2_1
+* precharge on in RET: PCBR held at 0 by the NOR's NMOS on ISO
 Xpc1 PCBR PCBN ISO VDDP VSS sg13g2_nor2_1
-Xpc2 PCB PCBR VDDP VSS sg13g2_buf_4
-* PCB's own clamp: the buffer above is on VDDP and holds nothing once VDDP has collapsed
-XMpcb PCB ISO VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* write enable, clamped to 0 by ISO
+
+* write enable, clamped to 0 by ISO; falls four gate delays after PCBR
 Xw1 WENN PCBR WR VDDP VSS sg13g2_nand2_1
 Xw2 WENR WENN ISO VDDP VSS sg13g2_nor2_1
 Xw3 WEN WENR VDDP VSS sg13g2_buf_4
+
+* precharge on only two gate delays after WEN is low as well, so it never fights a write driver;
+* rising, PCB still follows PCBR by two stages. inv_4: 17 precharge gates and wire, 60 fF
+Xpd1 WEND1 WEN VDDP VSS sg13g2_inv_1
+Xpd2 WEND WEND1 VDDP VSS sg13g2_inv_1
+Xpc2 PCBQ PCBR WEND VDDP VSS sg13g2_nor2_1
+Xpc3 PCB PCBQ VDDP VSS sg13g2_inv_4
+* PCB's own clamp: the inverter above is on VDDP and holds nothing once VDDP has collapsed
+XMpcb PCB ISO VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * busy as the sequencer sees it, clamped to 0 by ISO
 Xc1 BUSYC BUSYB ISO VDDP VSS sg13g2_nor2_1
 .ends ctrl

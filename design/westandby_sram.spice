@@ -19,7 +19,7 @@ Xhdr VDDH VDDP S ISO VSS header
 
 * control (VDDP)
 Xctl CLK EN WE A0 A1 A2 A3
-+ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 SPEED RET ISO DONE
++ D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 SPEED RET ISO DONE DWL
 + AL0 AL1 AL2 AL3 DL0 DL1 DL2 DL3 DL4 DL5 DL6 DL7 DL8 DL9 DL10 DL11 DL12 DL13 DL14 DL15
 + ACT WR RD SPD PCB WEN BUSYC VDDP VSS ctrl
 

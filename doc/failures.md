@@ -192,6 +192,32 @@
     they started 25 min in and ended 11 min after the last march, and CI took 6418 s (107.0 min)
     and 751.7 CPU-minutes. They are left out again (signoff/pending: ret_data); started with the
     marches, they would cost some 150 CPU-minutes of CI's.
+- **What the looser runs stop on: a solution gone NaN at a latch (CI time, sixth attempt).**
+  - Seen on macro_low at tt 0.95 V at the default trtol (the decks of 15240ee, development runs
+    in build/x1, one thread a run, not kept). With `set ngdebug` ngspice warns that node
+    xbclk.net1 is nan before it stops: the first node of the netlist is named because the whole
+    solution is NaN. itl4 = 50 and 200 and the Sparse solver in place of KLU stop at the same
+    305.73 ns; trtol = 3 stops at 705.6 ns, and the FAST march at ss 1.08 V at the default trtol
+    with itl4 = 50 at 703.6 ns, as before.
+  - Traced with a preload library of the development runs (outside the repository, not kept)
+    that wraps the eval of the kit's PSP and r3_cmc OSDI models and prints the instance, time and
+    node voltages of the first eval that raises an invalid operation, and of the first whose
+    terminals leave 10 V. In the step from 305.73 to 306.23 ns, the largest step of 0.5 ns, the
+    LOW tap has fired DONE and the busy latch is being reset. After some 17 Newton iterations at
+    that time point the iterates of the busy latch's NOR gates (ctrl, Xb2 and Xc1) stand at
+    -12 V, and a few iterations later nodes across the macro stand at -5e7 V, where PSP's eval
+    takes the square root of a negative number (column 15's amplifier, the first instance it
+    evaluates). No invalid operation came before it in the run.
+  - Cause: a latch regenerates inside one large step, and Newton, with no voltage limiting in
+    the kit's PSP (its Verilog-A sources in libs.tech/verilog-a/psp103 hold no $limit), runs
+    away. The NaN then stays, because a rejected step restarts Newton from the last iterate
+    (ngspice's dctran.c and niiter.c, read in imr/ngspice), which the OSDI devices read. Any
+    latch of the macro can do this (the 22 input latches, the busy latch, the amplifiers), so
+    the step control must keep every regeneration to several steps. trtol = 1 does, in every run
+    made so far.
+  - Not mended: ngspice has no option that limits a Newton update in a transient, and the
+    kit's models are not the project's. The marches keep trtol = 1, and CI cannot hold every
+    row (signoff/pending: ci_time, func_low, ret_data).
 - **The FAST march reads slower than the access bench.** With its worst read time printed
   (t_read_ns), macro_fast at ss 1.08 V 0 C gives 3.525 ns CLK to Q in CI of 8cd8e55, where
   macro_access_fast, reading row 15 with solid words, gives 3.457 ns and meets 3.5 ns. Read from

@@ -281,9 +281,9 @@ step-check-read-mc: netlists layout
 # in steps, and the same deck with that access made a read (WE low from 345 ns, written here to
 # build/ret_edge/ret_edge_read.sp: only the old word is right). doc/runs/ret_edge.txt keeps, for
 # each step, the word read back (15450 old, 50085 new), whether it is the new one, and edge_ok.
-RET_EDGE_STEPS ?= -3e-10,0,3e-10,4e-10,5e-10,6e-10,7e-10,8e-10,9e-10,1e-9,2e-9
+RET_EDGE_STEPS ?= -3e-10,0,3e-10,5e-10,7e-10,1e-9,2e-9
 RET_EDGE_CORNERS ?= tt,ss,ff
-RET_EDGE_J ?= 6
+RET_EDGE_J ?= 3
 .PHONY: ret-edge ret-edge-report
 ret-edge: netlists layout
 	@rm -rf build/ret_edge && mkdir -p build/ret_edge
@@ -295,8 +295,9 @@ ret-edge: netlists layout
 	@{ $(DEV_CONFIG_HEAD); \
 	   printf '[[bench]]\nname = "ret_edge"\ndeck = "benches/ret_edge.sp"\nminutes = 60\n'; \
 	   printf '[[bench]]\nname = "ret_edge_read"\ndeck = "build/ret_edge/ret_edge_read.sp"\nminutes = 60\n'; } > build/ret_edge/edge.toml
-	-signoff sim build/ret_edge/edge.toml ret_edge --corner $(RET_EDGE_CORNERS) --at tret=$(RET_EDGE_STEPS) -j $(RET_EDGE_J) --out build/ret_edge/out > build/ret_edge/sim.txt 2>&1
-	-signoff sim build/ret_edge/edge.toml ret_edge_read --corner $(RET_EDGE_CORNERS) --at tret=$(RET_EDGE_STEPS) -j $(RET_EDGE_J) --out build/ret_edge/out_read > build/ret_edge/sim_read.txt 2>&1
+	-signoff sim build/ret_edge/edge.toml ret_edge --corner $(RET_EDGE_CORNERS) --at tret=$(RET_EDGE_STEPS) -j $(RET_EDGE_J) --out build/ret_edge/out > build/ret_edge/sim.txt 2>&1 & \
+	 signoff sim build/ret_edge/edge.toml ret_edge_read --corner $(RET_EDGE_CORNERS) --at tret=$(RET_EDGE_STEPS) -j $(RET_EDGE_J) --out build/ret_edge/out_read > build/ret_edge/sim_read.txt 2>&1; \
+	 wait
 	$(MAKE) ret-edge-report
 
 ret-edge-report:
@@ -308,6 +309,42 @@ ret-edge-report:
 	    done; \
 	  done; } > doc/runs/ret_edge.txt
 	cat doc/runs/ret_edge.txt
+
+# A write inside its wordline pulse (design review G10), at sf 0 C, outside CI because sf is not
+# among the locked corners. write-timing runs macro_order (FAST, 1.08 V) and macro_order_low (LOW,
+# 0.95 V) at sf and writes the first write's edges to benches/write_timing.inc (generated, committed);
+# write-mc drives the drawn column with them, 40 mismatch samples a mode, and records
+# doc/runs/write_mc.txt: the time from the cell crossing over to its first wordline falling, for a
+# write of 1 and one of 0 (spare1_ps, spare0_ps).
+WRITE = build/write
+WRITE_CORNER = printf '[[corner]]\nname = "sf"\nprocess = "sf"\nvdd = 1.08\ntemp = 0\nparams = {vdd_low = 0.95}\n'
+WRITE_SAMPLES ?= 40
+.PHONY: write-timing write-mc write-mc-report
+write-timing: netlists layout
+	@rm -rf $(WRITE)/fast $(WRITE)/low && mkdir -p $(WRITE)
+	@{ $(DEV_CONFIG_HEAD); $(WRITE_CORNER); \
+	   printf '[[bench]]\nname = "macro_order"\ndeck = "benches/macro_order.sp"\nminutes = 60\n'; \
+	   printf '[[bench]]\nname = "macro_order_low"\ndeck = "benches/macro_order_low.sp"\nminutes = 60\n'; } > $(WRITE)/timing.toml
+	signoff sim $(WRITE)/timing.toml macro_order --corner sf --out $(WRITE)/fast > $(WRITE)/fast.txt 2>&1 & \
+	signoff sim $(WRITE)/timing.toml macro_order_low --corner sf --at vdd=0.95 --out $(WRITE)/low > $(WRITE)/low.txt 2>&1; \
+	wait
+	python3 benches/write_timing.py "sf 0 C (FAST 1.08 V, LOW 0.95 V), $$(git rev-parse --short HEAD)" \
+	  $(WRITE)/fast/spec/macro_order/sf/run.log $(WRITE)/low/spec/macro_order_low/sf_vdd_0.95/run.log > benches/write_timing.inc
+	cat benches/write_timing.inc
+
+write-mc: netlists layout
+	@rm -rf $(WRITE)/mc && mkdir -p $(WRITE)
+	@{ $(DEV_CONFIG_HEAD); $(WRITE_CORNER); \
+	   printf '[[bench]]\nname = "write_mc"\ndeck = "benches/write_mc.sp"\n'; } > $(WRITE)/mc.toml
+	-signoff sim $(WRITE)/mc.toml write_mc --corner sf --at speed=1,0 --samples $(WRITE_SAMPLES) -j 6 --out $(WRITE)/mc > $(WRITE)/mc.txt 2>&1
+	$(MAKE) write-mc-report
+
+write-mc-report:
+	@mkdir -p doc/runs
+	@{ echo "# make write-mc at $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- benches design || echo ' with local changes'): benches/write_mc.sp at sf 0 C, FAST 1.08 V (speed 1) and LOW 0.95 V (speed 0), the extracted column, $(WRITE_SAMPLES) mismatch samples a mode, timing from benches/write_timing.inc; spare in ps from the cell crossing over to its first wordline at half the supply"; \
+	  head -1 benches/write_timing.inc; \
+	  python3 benches/write_mc_report.py $(WRITE)/mc/spec/write_mc; } > doc/runs/write_mc.txt
+	tail -3 doc/runs/write_mc.txt
 
 # Crossings (outside CI; the table is doc/crossings.md): each block's shortest bench once at the
 # process crossings sf and fs (both supply ends, 0 and 85 C), slow-cold at 0.95 V, fast-hot at

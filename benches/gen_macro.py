@@ -382,13 +382,15 @@ def deck_power():
     return lines
 
 
-def deck_order():
+def deck_order(mode="fast"):
     """End of an access (design review G2): writes to rows 5 and 15, then reads of both. For each
     write, the written row's two wordlines must be below 10% of VDD before WEN leaves 90%, and WEN
     below 10% before PCB leaves 90% (precharge turning on); for each read, WL1 below 10% before PCB
-    leaves 90%. Each figure is the smallest gap over the accesses, in ps."""
-    period = 10e-9
-    seq = Sequence(period, speed=1)
+    leaves 90%. Each figure is the smallest gap over the accesses, in ps. The first write's edges
+    at half the supply are printed too (wt_*_ps after CLK), for the write bench's timing."""
+    fast = mode == "fast"
+    period = 10e-9 if fast else 40e-9
+    seq = Sequence(period, speed=int(fast))
     ops = [("w", 5, pattern(5)), ("w", 15, 0xFFFF), ("r", 15, 0xFFFF), ("r", 5, pattern(5))]
     starts = []
     for op in ops:
@@ -396,9 +398,10 @@ def deck_order():
         seq.access(*op)
     seq.idle()
     tstop = seq.t
-    lines = header("macro_order", "whole macro, FAST, the end of two writes and two reads: wl_to_wen_ps, "
-                   "wen_to_pcb_ps and read_wl_to_pcb_ps = smallest gap between a wordline below 10% of VDD, "
-                   "WEN below 90% or 10% and PCB below 90%")
+    title = "macro_order" if fast else "macro_order_low"
+    lines = header(title, f"whole macro, {'FAST' if fast else 'LOW'}, the end of two writes and two reads: "
+                   "wl_to_wen_ps, wen_to_pcb_ps and read_wl_to_pcb_ps = smallest gap between a wordline below "
+                   "10% of VDD, WEN below 90% or 10% and PCB below 90%")
     lines += frame(seq, DUT, ONE_SUPPLY)
     core = "xdut.xcore"
     lines += ["", ".control", "set num_threads=1",
@@ -426,6 +429,15 @@ def deck_order():
         else:
             lines += [f"let read_wl_to_pcb = min(read_wl_to_pcb, pcb{n} - wla{n})",
                       f"print (wla{n} - clk{n})*1e12 (pcb{n} - clk{n})*1e12"]
+    # the first write's edges at half the supply
+    w = f"from={fmt(starts[0])}"
+    edges = [("pcb_r", "pcb", "rise"), ("wen_r", "wen", "rise"), ("wl1_r", "wl1_5", "rise"),
+             ("wl2_r", "wl2_5", "rise"), ("wl1_f", "wl1_5", "fall"), ("wl2_f", "wl2_5", "fall"),
+             ("wen_f", "wen", "fall"), ("pcb_f", "pcb", "fall")]
+    for name, node, edge in edges:
+        lines += [f"meas tran e_{name} when v({core}.{node})=$&vhalf {edge}=1 {w}",
+                  f"let wt_{name}_ps = (e_{name} - clk0)*1e12"]
+    lines += ["print " + " ".join(f"wt_{name}_ps" for name, _, _ in edges)]
     lines += ["let wl_to_wen_ps = wl_to_wen*1e12", "let wen_to_pcb_ps = wen_to_pcb*1e12",
               "let read_wl_to_pcb_ps = read_wl_to_pcb*1e12",
               "print wl_to_wen_ps wen_to_pcb_ps read_wl_to_pcb_ps", ".endc", ".end"]
@@ -441,6 +453,7 @@ DECKS = {
     "macro_ret_data": lambda: deck_ret(data=True),
     "macro_power": deck_power,
     "macro_order": deck_order,
+    "macro_order_low": lambda: deck_order("low"),
 }
 
 

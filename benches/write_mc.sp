@@ -56,16 +56,16 @@ XCOL wl1_0 wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo wlo
 + pcb wen wlo din dout vdd blr_bias iso isob vdd vddp 0 column
 XLOAD dout_l dout vddp 0 sg13g2_inv_1
 
-* every cell holds 0; the extraction names row 0's storage nodes xc0_q and xc0_qb
-.ic v(xcol.xc0_q)=0 v(xcol.xc0_qb)={vs}
+* every cell holds 0
+.ic v(xcol.xc0.q)=0 v(xcol.xc0.qb)={vs}
 
-.save v(vdd) v(wl1_0) v(wl2_0) v(wen) v(pcb) v(xcol.xc0_q) v(xcol.xc0_qb)
+.save v(vdd) v(wl1_0) v(wl2_0) v(wen) v(pcb) v(xcol.xc0.q) v(xcol.xc0.qb)
 
 .control
 set num_threads=1
 tran 5p $&tend 0 10p
 let vn = v(vdd)
-let d = v(xcol.xc0_q) - v(xcol.xc0_qb)
+let d = v(xcol.xc0.q) - v(xcol.xc0.qb)
 let wl1n = v(wl1_0)/vn
 let wl2n = v(wl2_0)/vn
 let tx1 = -1

@@ -348,9 +348,9 @@ are from the schematic. A failing case gives the figures of the run that found i
      - A write ends in the wrong order (review of the landed macro)
      - after a write the precharge turns on before the wordlines fall and before the write driver is off, so it fights the driver and then drives BLL alone while both wordlines still connect it to the cell (the review's probe of macro_access_fast at ss 1.08 V 0 C); writing 0 where the cell is slow (sf, low supply, mismatch) this can undo the write. No data was lost in the runs made, all nominal
      - serious
-     - open: next work. The wordlines fall first, then WEN, then the precharge turns on (timed from DWL or ACTB, not from BUSY)
-     - a short bench that prints the order of the wordlines, WEN and PCB at every corner; the write row of G10 for its effect
-     - open
+     - ctrl times the end from the dummy wordline: PCBR falls only once BUSY and DWL are both low, WEN follows PCBR four gate delays later, and PCB falls only once WEN, delayed by two inverters, is low too (doc/control.md); BUSY drives two inverter inputs fewer, which shortened the read access
+     - macro_order (CI): writes to rows 5 and 15 and reads of both, FAST, whole macro from its wake; rows write_end_wl_wen (wordlines below 10% of VDD before WEN leaves 90%), write_end_wen_pcb (WEN below 10% before PCB leaves 90%) and read_end_wl_pcb (WL1 below 10% before PCB leaves 90%), each above 0 ps at tt, ss and ff; the write row of G10 for its effect
+     - closed for the order: macro_order's three rows are judged at tt, ss and ff in CI (figures in the README). The write row of G10 runs outside CI (make write-mc)
    * - G3
      - The model's LOW swing cannot miss (review of the landed macro)
      - in LOW the bitline empties before the tap ends, so model_swing reads 0.31 / 0.37 / 0.17% at tt / ss / ff (CI) whatever the read current; in FAST the model's swing is above the slice's at every corner (doc/model.md, `make model-records`), so its bit-error rates are optimistic
@@ -362,14 +362,14 @@ are from the schematic. A failing case gives the figures of the run that found i
      - No planted circuit fault shows that a transistor bench can fail (review of the landed macro)
      - the planted circuit faults are caught by LVS (the cell's NL and AR swapped) or by the model only because it fits on the schematic cell while the slice is drawn (AR widened); a slip made in schematic and layout alike, or in a SPICE level above the leaves, is caught by no fault shown
      - serious
-     - open: next work. A circuit fault in a level above the leaves, caught by a short transistor bench
-     - its [[fault]] entry in CI
-     - open
+     - tests/faults/ctrl_pcb_from_act.patch: ctrl's precharge NOR takes ACT where DWL was meant, a one-net slip in a level above the leaves that no layout check sees
+     - its [[fault]] entry in signoff/westandby.toml (fails = spec:read_end_wl_pcb), run in CI
+     - caught in CI: with the patch, read_end_wl_pcb fails (signoff's faults section)
    * - G5
      - The LOW march and the data passes run outside CI (review of the landed macro)
      - func_low is pending and macro_ret_data runs outside CI, so in CI ret_hold stores only zeros, which Q's isolation forces anyway: a macro that loses stored ones in retention passes CI (case C1 again)
      - serious
-     - cheaper whole-macro runs, the data passes in macro_ret, every march in CI. Tried and recorded in doc/failures.md (CI time, fourth attempt): looser step control on the marches (the default trtol, trtol=3 and xmu, vntol, itl4, gear, the sparse solver) stops them where the LOW tap or the amplifier switches, trtol=2 moved the FAST march's read time by 1.5%, and the data passes folded into macro_ret took over 42 min a run; read_mc's largest step went to 10 ps. Fifth attempt (doc/failures.md): the stops at a looser step control all look like one failed Newton solve that every shorter step restarts from (ngspice's OSDI devices take their voltages from the last iterate); the bench's pin buffers, the DONE delay cell, rshunt, itl4 and huge pages changed nothing; the retention decks went to trtol=2; the data passes ran in CI once as their own row, ret_data
+     - cheaper whole-macro runs, the data passes in macro_ret, every march in CI. Tried and recorded in doc/failures.md (CI time, fourth attempt): looser step control on the marches (the default trtol, trtol=3 and xmu, vntol, itl4, gear, the sparse solver) stops them where the LOW tap or the amplifier switches, trtol=2 moved the FAST march's read time by 1.5%, and the data passes folded into macro_ret took over 42 min a run; read_mc's largest step went to 10 ps. Fifth attempt (doc/failures.md): the stops at a looser step control all look like one failed Newton solve that every shorter step restarts from (ngspice's OSDI devices take their voltages from the last iterate); the bench's pin buffers, the DONE delay cell, rshunt, itl4 and huge pages changed nothing; the retention decks went to trtol=2; the data passes ran in CI once as their own row, ret_data. Sixth attempt (doc/failures.md): every looser stop is a solution gone NaN, traced to a latch regenerating inside one large step, where Newton runs away with no voltage limiting in the kit's PSP and the NaN stays because a rejected step restarts from the last iterate; itl4 and the solver do not move it, and no ngspice option limits a Newton update in a transient, so the marches keep trtol=1
      - CI: func_low, func_low_0v9, ret_hold (zeros) and the checkerboard and its inverse judged in signoff/westandby.toml; .ci/run's wall and CPU time
      - missed: CI of 95110bc judged the checkerboard and its inverse through retention at every corner (row ret_data: 256 of 256 at tt, ss and ff), but its three runs started 25 min in, after the locked rows, and CI took 107.0 min, so the configuration leaves them out again; the LOW march stays out (signoff/pending: func_low, ret_data, ci_time)
    * - G6
@@ -404,6 +404,6 @@ are from the schematic. A failing case gives the figures of the run that found i
      - No bench shows a write finishing inside its wordline pulse (review of the landed macro)
      - in column_read at ss 0.95 V 0 C (the bench's own write timing) neither write has flipped the cell when the wordlines fall, and the outcome is left to a race of the two PMOS that mismatch can turn (the review's probe of column_read); cell_margins' static write margin does not see it
      - serious until shown
-     - open: next work. None needed in the circuit if the macro's own write pulse flips the cell in time
-     - a write of 1 and of 0 with the macro's write timing at the binding corner (sf, 0.95 V LOW and 1.08 V FAST, 0 C), 40 mismatch samples, each cell crossed over before its wordlines fall
-     - open
+     - none needed in the circuit: the macro's own write pulse flips the cell well inside it. Since the end of an access was reordered (G2) the write drivers also hold BLL and BLR until the wordlines are off
+     - make write-mc (benches/write_mc.sp): the drawn column written 1 and then 0 with the macro's own edges at sf 0 C (make write-timing, from macro_order and macro_order_low, benches/write_timing.inc), 40 mismatch samples in FAST 1.08 V and in LOW 0.95 V; outside CI, because a corner sf in the configuration would run every row without a corners list at sf too (signoff/pending: write_in_pulse)
+     - 40 of 40 in each mode; the cell crosses over at least 964 / 914 ps (writing 1 / 0) before its first wordline falls in FAST, with a 1.46 ns wordline pulse, and 4398 / 4338 ps in LOW (doc/runs/write_mc.txt, extracted column)

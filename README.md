@@ -150,7 +150,9 @@ Others:
 | `make step-check` | a whole-macro bench as committed and with trtol and the largest step halved (doc/runs/step_check.txt) |
 | `make step-check-ret` | macro_ret and macro_ret_data at RET_CORNER (ss) as committed (trtol=2) and at trtol=1 (doc/runs/step_check_ret.txt) |
 | `make step-check-read-mc` | read_mc at ss, two samples in each mode, as committed (largest step 10 ps) and at 5 ps (doc/runs/step_check_read_mc.txt) |
-| `make ret-edge` | RET swept across a write's CLK edge (doc/runs/ret_edge.txt) |
+| `make ret-edge` | RET swept across the CLK edge of a write and of a read at tt, ss and ff (doc/runs/ret_edge.txt) |
+| `make write-timing` | macro_order and macro_order_low at sf 0 C, the macro's write edges for write_mc (benches/write_timing.inc) |
+| `make write-mc` | a write of 1 and of 0 into the drawn column with those edges, 40 mismatch samples in each mode at sf 0 C (doc/runs/write_mc.txt) |
 | `make alias-run` | the decoder-alias patch through macro_fast (doc/runs/decoder_alias.txt) |
 | `make ioff` | the off-current table (doc/ioff.md) |
 | `make crossings-cell` | the cell at the skewed corners (doc/cell.md) |

@@ -6,7 +6,7 @@ figure here comes from the schematic.
 
 | block | file | supply | ports (SPICE order) |
 |---|---|---|---|
-| ctrl | design/ctrl.spice | VDDP | CLK EN WE A0..A3 D0..D15 SPEED RET ISO DONE AL0..AL3 DL0..DL15 ACT WR RD SPD PCB WEN BUSYC VDDP VSS |
+| ctrl | design/ctrl.spice | VDDP | CLK EN WE A0..A3 D0..D15 SPEED RET ISO DONE DWL AL0..AL3 DL0..DL15 ACT WR RD SPD PCB WEN BUSYC VDDP VSS |
 | retseq | design/retseq.spice | VDD | RET BUSYC VDDP S SN ISO ISOB VDD VSS |
 | header | design/header.spice | VDD | VDD VDDP S ISO VSS |
 
@@ -20,14 +20,20 @@ that ACTB falls in the row drivers after the slowest row select has settled. The
 a latch where the busy path has its set latch, so the two paths track over the corners.
 
 ACT raises the addressed WL1 (and WL2 in a write) and the dummy wordline DWL. DWL starts the sense
-enable delay (`sae_delay`, doc/rowdec.md), which returns DONE. DONE resets the busy latch: ACT
-falls and the wordlines follow, and PCB and WEN fall two gate delays later, so the precharge and
-the write drivers change only after the wordlines are off. Every access ends within the high phase
-of CLK in both modes.
+enable delay (`sae_delay`, doc/rowdec.md), which returns DONE. DONE resets the busy latch, and ACT
+falls with the wordlines behind it.
 
-ISO, from the VDD domain, resets the latches and the busy latch and clamps PCB, WEN and BUSYC to 0
-through the NMOS of their last NOR gates, whatever VDDP does. PCB at 0 keeps the precharge on in
-retention.
+The access ends in a fixed order: the wordlines fall, then WEN, then the precharge turns on. The
+precharge control PCBR falls only once both BUSY and DWL are low. DWL is driven from the same ACTB
+as the row's wordlines and carries a WL1's load, so it falls with them. WEN follows PCBR four gate
+delays later. PCB falls (precharge on) only when PCBR is low and WEN, delayed by two inverters,
+is low too, so the precharge never fights a write driver and never drives BLL under an open
+wordline. At the start of an access PCB still rises two stages after PCBR. macro_order checks
+the order at every corner (doc/datasheet.md, Timing).
+
+ISO, from the VDD domain, resets the latches and the busy latch and clamps PCBR, WEN and BUSYC to 0
+through the NMOS of their NOR gates, and PCB through an NMOS of its own, whatever VDDP does. PCB
+at 0 keeps the precharge on in retention.
 
 ## Retention sequencer
 

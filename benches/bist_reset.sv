@@ -1,7 +1,7 @@
 `timescale 1ns / 1ps
 
 module bist_reset_tb;
-    localparam int CYCLES = 400;
+    localparam int CYCLES = 700;
 
     logic        clk = 1'b0;
     logic        rst_n, start, ret;

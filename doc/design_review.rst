@@ -374,11 +374,11 @@ are from the schematic. A failing case gives the figures of the run that found i
      - missed: CI of 95110bc judged the checkerboard and its inverse through retention at every corner (row ret_data: 256 of 256 at tt, ss and ff), but its three runs started 25 min in, after the locked rows, and CI took 107.0 min, so the configuration leaves them out again; the LOW march stays out (signoff/pending: func_low, ret_data, ci_time)
    * - G6
      - The controller fails a clean memory when RET is short (review of the landed macro)
-     - RET pulses of one or two cycles during the march make the march C- controller fail a memory without a fault (a bench kept outside the project); by reading rtl/march_bist.sv, after a lost operation the controller replays from it although the operations issued after it completed, so a replayed read sees data that a later write changed
+     - RET pulses of one or two cycles during the march make the march C- controller fail a memory without a fault (a bench kept outside the project); by reading rtl/march_bist.sv, after a lost operation the controller replays from it although the operations issued after it completed, so a replayed read sees data that a later write changed. bist_sim's short-pulse cases on the RTL of 15240ee found it again, with accesses sooner than t_wake (doc/failures.md)
      - serious
-     - open: next work. A replay that cannot re-read changed data, or no operation sent until RET is known
-     - bist_sim with RET pulses of one, two and more cycles and RET at a CLK edge
-     - open (signoff/pending: bist_ret_timing)
+     - a RET catcher, set at once by RET and cleared by the first edge with RET low, before the two-flop synchroniser; EN low until the replay has emptied the pipeline; the replay goes back to the oldest operation in flight; a read retires only once RET over the cycle after its Q edge is known; a write waits three cycles after a read, so that the up to two operations the macro may have run past the replay point (RET at an edge that the macro and the catcher took differently) never change a word that a replayed read returns to (doc/bist.md, Retention)
+     - bist_sim with RET pulses of one, two and three to six cycles at several phases, RET on a CLK edge in both orders, the macro and the controller taking a change at different edges, pulses shorter than a cycle and trains, in FAST and LOW, on a clean memory and on a stuck-at and a coupling fault, and a sweep of one pulse over seven edges in each mode: `signoff sim signoff/westandby.toml bist_sim --corner tt` on branch bist-ret at 0e6451e, not yet in CI
+     - closed on branch bist-ret: every case passes in that run and the planted fault still makes bist_sim fail (doc/bist.md, Figures); CI has yet to run the new cases
    * - G7
      - Figures from runs that no target repeats (review of the landed macro)
      - the LOW march at ss and ff and at 1.05 V, and the data passes, were stated in the README, the datasheet and this table from development runs, while `make low` runs only tt at 0.95 V and doc/runs/ holds no record of them; other figures named a development run or none

@@ -362,6 +362,24 @@ The first design above was replaced: its isolated pair gates floated through the
 - **Routing took 194 s on the platform's tracks**, which miss the cells' grid. Fix: tracks of
   0.48 and 0.42 um on Metal1 to Metal5 and a layer adjustment of 0.3 (flow/make_tracks.tcl,
   flow/fastroute.tcl): the flow takes about 100 s.
+- **Short RET pulses failed the march on a clean memory** (design review G6).
+  - bist_sim's short-pulse cases on the RTL of 15240ee (`signoff sim signoff/westandby.toml
+    bist_sim --corner tt`, with the bench of 0e6451e, development run) gave 446 failures in 1979
+    checks. Every case with pulses of one or two cycles, with RET on a CLK edge, with pulses
+    shorter than a cycle or with trains, in FAST and in LOW, reported a failing read on a clean
+    memory and accesses sooner than t_wake after RET fell. With short pulses the stuck-at fault
+    was reported at bit 0 instead of bit 3, and the coupling fault at address 3 bit 0 instead of
+    address 9 bit 6. The sweeps failed 119 and 116 of 126 marches. Pulses of three to six cycles
+    passed.
+  - Cause: EN followed RET alone, so the operations issued before the synchroniser had seen RET
+    reached the macro as soon as RET fell, ahead of t_wake and after the operation that RET had
+    cut. The replay from that operation then read words that those later writes had changed. A
+    pulse that no CLK rise found high was not seen at all.
+  - Fix: a catcher flop that RET sets at once ahead of the two synchroniser flops, EN held low
+    until the replay has emptied the pipeline, the replay from the oldest operation in flight,
+    reads retired one stage later, and a write issued no sooner than three cycles after a read
+    (doc/bist.md, Retention). The march takes 578 cycles instead of 320, and bist_sim gives 0
+    failures in 1979 checks (0e6451e, development run).
 
 ## model and its records
 

@@ -42,8 +42,9 @@ Xrd RD WR VDDP VSS sg13g2_inv_1
 * access start, refused while RET is high
 Xs0 RETB RET VDDP VSS sg13g2_inv_1
 Xs1 START P EN RETB VDDP VSS sg13g2_and3_1
-* busy latch: set by START, reset by DONE or ISO
-Xb1 BUSY DONE ISO BUSYB VDDP VSS sg13g2_nor3_1
+* busy latch: set by START, reset by DONE or ISO. nor3_2: BUSY rises through three series PMOS and
+* starts the read access, which the single-width gate slowed by 0.17 ns at ss
+Xb1 BUSY DONE ISO BUSYB VDDP VSS sg13g2_nor3_2
 Xb2 BUSYB START BUSY VDDP VSS sg13g2_nor2_1
 
 * dummy decode: the row NAND2 and an inverter, so that ACTB falls in the row drivers about 0.35 ns

@@ -406,4 +406,4 @@ are from the schematic. A failing case gives the figures of the run that found i
      - serious until shown
      - none needed in the circuit: the macro's own write pulse flips the cell well inside it. Since the end of an access was reordered (G2) the write drivers also hold BLL and BLR until the wordlines are off
      - make write-mc (benches/write_mc.sp): the drawn column written 1 and then 0 with the macro's own edges at sf 0 C (make write-timing, from macro_order and macro_order_low, benches/write_timing.inc), 40 mismatch samples in FAST 1.08 V and in LOW 0.95 V; outside CI, because a corner sf in the configuration would run every row without a corners list at sf too (signoff/pending: write_in_pulse)
-     - 40 of 40 in each mode; the cell crosses over at least 964 / 914 ps (writing 1 / 0) before its first wordline falls in FAST, with a 1.46 ns wordline pulse, and 4398 / 4338 ps in LOW (doc/runs/write_mc.txt, extracted column)
+     - 40 of 40 in each mode; the cell crosses over at least 936 / 887 ps (writing 1 / 0) before its first wordline falls in FAST, with a 1.44 ns wordline pulse, and 4360 / 4300 ps in LOW (doc/runs/write_mc.txt, extracted column)

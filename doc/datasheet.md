@@ -56,7 +56,7 @@ may start t_wake after RET falls. Q is undefined after waking until the first re
 | zeros held through 0.4 ms of retention | 256 of 256 | tt, ss and ff | extracted, CI (macro_ret) |
 | checkerboard and inverse held through 20 us of retention, first read t_wake after RET falls | 256 of 256 in each pass | tt, ss and ff | extracted, CI of 95110bc (macro_ret_data; left out of CI since, for time) |
 | write and read right after waking, 150 ns after RET falls | right | tt, ss and ff | extracted, CI (wake) |
-| a write of 1 and of 0 completed inside the wordline pulse, under mismatch, with the macro's own write edges | 40 of 40 in each mode; the cell crosses over at least 914 ps (FAST, 1.46 ns pulse) and 4338 ps (LOW) before its first wordline falls | sf, 0 C, FAST 1.08 V and LOW 0.95 V | extracted column, `make write-mc` (doc/runs/write_mc.txt), outside CI |
+| a write of 1 and of 0 completed inside the wordline pulse, under mismatch, with the macro's own write edges | 40 of 40 in each mode; the cell crosses over at least 887 ps (FAST, 1.44 ns pulse) and 4300 ps (LOW) before its first wordline falls | sf, 0 C, FAST 1.08 V and LOW 0.95 V | extracted column, `make write-mc` (doc/runs/write_mc.txt), outside CI |
 
 ## Timing
 

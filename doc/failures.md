@@ -230,6 +230,18 @@
   one stage earlier. With VDDP collapsed the buffer holds nothing: in the VDD ramp PCB rose to
   0.24 V while VDDP sat at 0.11 V. Fix: an NMOS on ISO from PCB itself to VSS in ctrl.
 
+- **An access ended with the precharge on before the wordlines were off (design review G2).**
+  - Seen in macro_order on the decks of 15240ee at ss 1.08 V 0 C (development run, not kept):
+    after a write PCB left 90% of VDD 395 ps before WEN was below 10%, and WEN left 90% 221 ps
+    before the wordlines were below 10%; after a read PCB left 90% 501 ps before WL1 was below
+    10%.
+  - Cause: PCB and WEN were timed from BUSY two gate delays after its fall, while the wordlines
+    follow ACT through the row drivers' three-stage ACTB taper and the wordline drivers.
+  - Fix (1dfc759): PCBR falls only once BUSY and the dummy wordline are both low, WEN follows four
+    gate delays later, and PCB falls only once WEN, delayed by two inverters, is low too.
+    macro_order's three rows judge the order at every corner. Taking two inverter inputs off BUSY
+    also shortened the read access at ss 1.08 V 0 C from 3.457 to 3.361 ns (development run).
+
 ## header and retseq
 
 - **At ss 1.08 V every whole-macro run stopped where the header's large stage turned on (F1).**

@@ -189,7 +189,7 @@ step-check: netlists layout
 
 step-check-report:
 	@mkdir -p doc/runs
-	@{ echo "# make step-check: tt, 1.2 V, 27 C, the extracted column (other blocks on their schematics); each bench as committed and tightened"; \
+	@{ echo "# make step-check at $$(git rev-parse --short HEAD)$$(git diff --quiet HEAD -- benches design || echo ' with local changes'): tt, 1.2 V, 27 C, the extracted column (other blocks on their schematics); each bench as committed and tightened"; \
 	  for b in $(STEP_BENCHES); do for v in $$b $${b}_tight; do \
 	    f=$$(ls $(STEP)/$$v/spec/*/*/run.sp | head -1); \
 	    echo "$$v: $$(grep -h '^\.options method\|^tran' $$f | tr '\n' ' ')"; \

@@ -56,7 +56,7 @@ are from the schematic. A failing case gives the figures of the run that found i
      - serious
      - off-current sweep first (make ioff, doc/ioff.md); WL drivers on VDDP with ISO clamps; header two-stacked and sized for average current
      - macro_ret prints the leakage of each block
-     - macro_ret (CI): ff 1.32 V 85 C 0.938 uA in all (columns 0.578, BLR bias 0.152, reference column 0.128, sequencer 0.055, header 0.025 uA); tt 0.0999 uA (BLR bias 0.086, columns 0.010); ss 0.0534 uA. The columns and the reference column carry the new amplifiers' pair gates on BLL and DBL
+     - macro_ret (CI of c759f04): ff 1.32 V 85 C 0.939 uA in all (columns 0.578, BLR bias 0.152, reference column 0.129, sequencer 0.055, header 0.025 uA); tt 0.0999 uA (BLR bias 0.086, columns 0.010); ss 0.0534 uA. The columns and the reference column carry the new amplifiers' pair gates on BLL and DBL
    * - R5
      - Writing 1 with a floating BLL; skewed corners
      - write 1 over 0 at sf 0.95 V 0 C
@@ -119,7 +119,7 @@ are from the schematic. A failing case gives the figures of the run that found i
      - serious
      - leak_ua printed only when C dV/dt on VDDP and BLR_BIAS is under 1% of the limit
      - macro_ret prints vddp_cdvdt_na and blr_cdvdt_na
-     - macro_ret (CI): leak_ua printed at tt, ss and ff, so both nets had settled at each; ff 1.32 V 85 C 0.938 uA (R4). On the schematic (CI of 665a22d) VDDP's C dV/dt was 11.3 nA at tt and 10.1 nA at ss against the 15 nA bound, BLR_BIAS's under 0.1 nA
+     - macro_ret (CI): leak_ua printed at tt, ss and ff, so both nets had settled at each; ff 1.32 V 85 C 0.939 uA (R4, CI of c759f04). On the schematic (CI of 665a22d) VDDP's C dV/dt was 11.3 nA at tt and 10.1 nA at ss against the 15 nA bound, BLR_BIAS's under 0.1 nA
    * - F1
      - The slow corner stops at the header's turn-on
      - macro_fast at ss 1.08 V: 'timestep too small' at 338 ns
@@ -133,7 +133,7 @@ are from the schematic. A failing case gives the figures of the run that found i
      - serious
      - FAST tap without a capacitor (DWL to SAE 0.47 ns at ss); dummy decode of a NAND2 and an inverter; faster sense amplifier
      - macro_access_fast and macro_access_low at ss 0 and 85 C (CI); the access split from a probed run
-     - t_access_fast 3.457 ns (0 C) and 3.387 ns (85 C) at ss 1.08 V; t_access_low 9.119 / 8.291 ns at ss 0.95 V (CI; on the schematic 3.315 / 3.229 and 8.844 / 8.022 ns, CI of 665a22d). No target splits the access along its path yet (G1)
+     - t_access_fast 3.189 ns (0 C) and 3.135 ns (85 C) at ss 1.08 V; t_access_low 8.792 / 7.959 ns at ss 0.95 V (CI of c759f04; 3.457 / 3.387 and 9.119 / 8.291 ns before the control's changes of 1dfc759 and 66071c8; on the schematic 3.315 / 3.229 and 8.844 / 8.022 ns, CI of 665a22d). No target splits the access along its path yet (G1)
    * - F3
      - The sense amplifier's pair gates float
      - pair gates follow the common source from 0.95 to 0.45 V at tt 0.95 V
@@ -210,7 +210,7 @@ are from the schematic. A failing case gives the figures of the run that found i
      - serious
      - none: macro_ret meters the columns' current with the kit's models, gate current included where the model has it
      - macro_ret at ff (CI), leak_col_ua
-     - the columns' share of the retention current 0.010 uA at tt, and at ff 1.32 V 85 C 0.578 uA of 0.938 uA in all (CI); at ss 0.0008 uA on the schematic (CI of 665a22d)
+     - the columns' share of the retention current 0.010 uA at tt, and at ff 1.32 V 85 C 0.578 uA of 0.939 uA in all (CI of c759f04); at ss 0.0008 uA on the schematic (CI of 665a22d)
    * - V5
      - Race margin of the trimmed dummy decode (review of plan v4)
      - ACTB falling against the old row's select rising at ff and at the sf/fs crossings; an address at the latch's setup limit
@@ -245,7 +245,7 @@ are from the schematic. A failing case gives the figures of the run that found i
      - serious
      - estimates that the extraction now holds taken out of rowdec, westandby_sram and refcol; the amplifier's BLL track cut at its IN contact; plan change v5 (review V9-V13): keeper PMOS 0.8 um, setters 1.2 um, OUTB into a kit NOR2_2 as the Q stage, the FAST tap's replica at three times the cell's widths (doc/failures.md lists the attempts)
      - macro_access_fast at ss 0 and 85 C on the extracted slice (CI)
-     - t_access_fast 3.457 ns (0 C) and 3.387 ns (85 C) at ss 1.08 V; t_access_low 9.119 / 8.291 ns at ss 0.95 V (CI, extracted column; CI of b3a38ef gave the same)
+     - t_access_fast 3.189 ns (0 C) and 3.135 ns (85 C) at ss 1.08 V; t_access_low 8.792 / 7.959 ns at ss 0.95 V (CI of c759f04, extracted column)
    * - L2
      - The drawn amplifier's drain lanes unequal
      - extraction: Di 8.5 fF of wiring (3.7 fF of it to the DIN track beside its lane) against Dr 6.9 fF
@@ -287,7 +287,7 @@ are from the schematic. A failing case gives the figures of the run that found i
      - lesser
      - no change: Q is defined only after the first read, as it was before the change; the datasheet says so, and the self-test controller takes Q only from a read in flight
      - doc/datasheet.md (Operation); bist_sim drives a defined wrong word on Q after waking; bist_reset holds Q at x
-     - closed: the datasheet states it; bist_sim 0 failures in 111 checks and bist_reset 0 unknown of 13200 output bits (CI)
+     - closed: the datasheet states it; bist_sim 0 failures in 1979 checks and bist_reset 0 unknown of 23100 output bits (CI of c759f04)
    * - P1
      - BLR bias: the follower alone gives 0.3-0.45 V at ss 0 C, and only the sink pulls BLR down after writes of 1 (lesser finding of the plan review)
      - ss 0 C after writes of 1
@@ -322,7 +322,7 @@ are from the schematic. A failing case gives the figures of the run that found i
      - lesser
      - each timed read follows a read of the opposite word, all 16 Q timed, writes leave Q alone (row q_hold); macro_power meters the macro's VDD over whole cycles with toggling data
      - macro_access_fast, macro_access_low, macro_fast (q_hold), macro_power (CI)
-     - q_hold 256 of 256 at every corner; p_active 446.1 uW (CI of d6f4e9d)
+     - q_hold 256 of 256 at every corner; p_active 412.9 uW (CI of c759f04; 446.1 uW in CI of d6f4e9d, before the end of an access was reordered)
    * - P6
      - refcol stays schematic while the slice is extracted (lesser finding)
      - DBL load off by 30%
@@ -343,14 +343,14 @@ are from the schematic. A failing case gives the figures of the run that found i
      - serious
      - open: next work. A floorplan gives every net between blocks its wire estimate, and the control path and the amplifier are made faster until the access meets 3.15 ns (10% margin)
      - macro_access_fast at ss 0 and 85 C with the wire loads; the access split along its path in the README
-     - open
+     - open: t_access_fast 3.189 / 3.135 ns at ss 1.08 V 0 / 85 C (CI of c759f04), still without the floorplan's wire loads (signoff/pending: wire_loads); the busy latch's nor3_2 (66071c8) and two inverter inputs fewer on BUSY (1dfc759) took 0.27 ns off the 3.457 ns of CI of 95110bc
    * - G2
      - A write ends in the wrong order (review of the landed macro)
      - after a write the precharge turns on before the wordlines fall and before the write driver is off, so it fights the driver and then drives BLL alone while both wordlines still connect it to the cell (the review's probe of macro_access_fast at ss 1.08 V 0 C); writing 0 where the cell is slow (sf, low supply, mismatch) this can undo the write. No data was lost in the runs made, all nominal
      - serious
      - ctrl times the end from the dummy wordline: PCBR falls only once BUSY and DWL are both low, WEN follows PCBR four gate delays later, and PCB falls only once WEN, delayed by two inverters, is low too (doc/control.md); BUSY drives two inverter inputs fewer, which shortened the read access
      - macro_order (CI): writes to rows 5 and 15 and reads of both, FAST, whole macro from its wake; rows write_end_wl_wen (wordlines below 10% of VDD before WEN leaves 90%), write_end_wen_pcb (WEN below 10% before PCB leaves 90%) and read_end_wl_pcb (WL1 below 10% before PCB leaves 90%), each above 0 ps at tt, ss and ff; the write row of G10 for its effect
-     - closed for the order: macro_order's three rows are judged at tt, ss and ff in CI (figures in the README). The write row of G10 runs outside CI (make write-mc)
+     - closed for the order: in CI of c759f04 the wordlines are below 10% of VDD 327 / 583 / 210 ps before WEN leaves 90%, WEN is below 10% 125 / 259 / 61 ps before PCB leaves 90%, and after a read WL1 is below 10% 231 / 442 / 130 ps before PCB leaves 90%, at tt / ss / ff. The write row of G10 runs outside CI (make write-mc)
    * - G3
      - The model's LOW swing cannot miss (review of the landed macro)
      - in LOW the bitline empties before the tap ends, so model_swing reads 0.31 / 0.37 / 0.17% at tt / ss / ff (CI) whatever the read current; in FAST the model's swing is above the slice's at every corner (doc/model.md, `make model-records`), so its bit-error rates are optimistic
@@ -364,21 +364,21 @@ are from the schematic. A failing case gives the figures of the run that found i
      - serious
      - tests/faults/ctrl_pcb_from_act.patch: ctrl's precharge NOR takes ACT where DWL was meant, a one-net slip in a level above the leaves that no layout check sees
      - its [[fault]] entry in signoff/westandby.toml (fails = spec:read_end_wl_pcb), run in CI
-     - caught in CI: with the patch, read_end_wl_pcb fails (signoff's faults section)
+     - caught in CI of c759f04: with the patch read_end_wl_pcb reads -184.7 to -124.6 ps at the three corners (signoff's faults section); the other two faults are caught as before
    * - G5
      - The LOW march and the data passes run outside CI (review of the landed macro)
      - func_low is pending and macro_ret_data runs outside CI, so in CI ret_hold stores only zeros, which Q's isolation forces anyway: a macro that loses stored ones in retention passes CI (case C1 again)
      - serious
      - cheaper whole-macro runs, the data passes in macro_ret, every march in CI. Tried and recorded in doc/failures.md (CI time, fourth attempt): looser step control on the marches (the default trtol, trtol=3 and xmu, vntol, itl4, gear, the sparse solver) stops them where the LOW tap or the amplifier switches, trtol=2 moved the FAST march's read time by 1.5%, and the data passes folded into macro_ret took over 42 min a run; read_mc's largest step went to 10 ps. Fifth attempt (doc/failures.md): the stops at a looser step control all look like one failed Newton solve that every shorter step restarts from (ngspice's OSDI devices take their voltages from the last iterate); the bench's pin buffers, the DONE delay cell, rshunt, itl4 and huge pages changed nothing; the retention decks went to trtol=2; the data passes ran in CI once as their own row, ret_data. Sixth attempt (doc/failures.md): every looser stop is a solution gone NaN, traced to a latch regenerating inside one large step, where Newton runs away with no voltage limiting in the kit's PSP and the NaN stays because a rejected step restarts from the last iterate; itl4 and the solver do not move it, and no ngspice option limits a Newton update in a transient, so the marches keep trtol=1
      - CI: func_low, func_low_0v9, ret_hold (zeros) and the checkerboard and its inverse judged in signoff/westandby.toml; .ci/run's wall and CPU time
-     - missed: CI of 95110bc judged the checkerboard and its inverse through retention at every corner (row ret_data: 256 of 256 at tt, ss and ff), but its three runs started 25 min in, after the locked rows, and CI took 107.0 min, so the configuration leaves them out again; the LOW march stays out (signoff/pending: func_low, ret_data, ci_time)
+     - missed: CI of c759f04 takes 60.5 min and 401.2 CPU-minutes without the LOW march and the data passes; CI of 95110bc judged the checkerboard and its inverse through retention at every corner (row ret_data: 256 of 256 at tt, ss and ff) but took 107.0 min, so the configuration leaves them out; with the LOW march's seven runs and the data passes' three, CI cannot finish inside 90 min on this machine (signoff/pending: func_low, ret_data, ci_time)
    * - G6
      - The controller fails a clean memory when RET is short (review of the landed macro)
      - RET pulses of one or two cycles during the march make the march C- controller fail a memory without a fault (a bench kept outside the project); by reading rtl/march_bist.sv, after a lost operation the controller replays from it although the operations issued after it completed, so a replayed read sees data that a later write changed. bist_sim's short-pulse cases on the RTL of 15240ee found it again, with accesses sooner than t_wake (doc/failures.md)
      - serious
      - a RET catcher, set at once by RET and cleared by the first edge with RET low, before the two-flop synchroniser; EN low until the replay has emptied the pipeline; the replay goes back to the oldest operation in flight; a read retires only once RET over the cycle after its Q edge is known; a write waits three cycles after a read, so that the up to two operations the macro may have run past the replay point (RET at an edge that the macro and the catcher took differently) never change a word that a replayed read returns to (doc/bist.md, Retention)
      - bist_sim with RET pulses of one, two and three to six cycles at several phases, RET on a CLK edge in both orders, the macro and the controller taking a change at different edges, pulses shorter than a cycle and trains, in FAST and LOW, on a clean memory and on a stuck-at and a coupling fault, and a sweep of one pulse over seven edges in each mode: `signoff sim signoff/westandby.toml bist_sim --corner tt` on branch bist-ret at 0e6451e, not yet in CI
-     - closed on branch bist-ret: every case passes in that run and the planted fault still makes bist_sim fail (doc/bist.md, Figures); CI has yet to run the new cases
+     - closed: CI of c759f04 runs the 29 cases, 1979 checks with 0 failures; bist_reset 0 unknown of 23100 bits; the flow's slack 2.833 ns setup, 0.085 ns hold, 0 violations; the planted fault gives 28 failures (doc/bist.md)
    * - G7
      - Figures from runs that no target repeats (review of the landed macro)
      - the LOW march at ss and ff and at 1.05 V, and the data passes, were stated in the README, the datasheet and this table from development runs, while `make low` runs only tt at 0.95 V and doc/runs/ holds no record of them; other figures named a development run or none

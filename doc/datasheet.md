@@ -69,12 +69,13 @@ WE, A and D at the CLK fall before the sampling edge. Q drives one kit input.
 | CLK high time | 5 ns | 20 ns | every access ends within it | benches |
 | setup of EN, WE, A, D to CLK rise, as driven | 5 ns | 20 ns | half a period | benches |
 | hold of EN, WE, A, D after CLK rise, as driven | 5 ns | 20 ns | half a period | benches |
-| read access t_access, CLK to Q, maximum | 3.457 ns on row 15 with solid words; 3.525 ns over the FAST march's reads (CI of 8cd8e55, macro_fast t_read_ns), past the 3.5 ns limit | 9.119 ns | ss, 1.08 V (FAST) or 0.95 V (LOW), 0 C | extracted, CI |
-| read access t_access at 85 C | 3.387 ns | 8.291 ns | ss, same supplies | extracted, CI |
-| read access t_access, typical | 2.00 ns | - | tt, 1.2 V, 27 C | extracted, `make step-check` |
+| read access t_access, CLK to Q, maximum | 3.189 ns on row 15 with solid words; 3.235 ns over the FAST march's reads (macro_fast t_read_ns) | 8.792 ns | ss, 1.08 V (FAST) or 0.95 V (LOW), 0 C | extracted, CI |
+| read access t_access at 85 C | 3.135 ns | 7.959 ns | ss, same supplies | extracted, CI |
+| read access t_access, typical | 1.86 ns | - | tt, 1.2 V, 27 C | extracted, `make step-check` (doc/runs/step_check.txt) |
 | t_wake, RET fall to first access | 150 ns | 150 ns | datasheet value used by every bench | - |
 | wake, measured (VDDP within 5% and isolation released) | 45.9 / 65.1 / 40.4 ns | 100.3 ns at ss 0.95 V 85 C | tt 1.2 V 27 C / ss 1.08 V 0 C / ff 1.32 V 85 C (FAST); ss 0.95 V 0 and 85 C, ff 1.05 V 85 C (LOW) | extracted, CI (FAST); extracted, `make wake-low`, doc/runs/wake_low.txt (LOW) |
 | inrush while waking, peak | 1.40 / 0.91 / 1.63 mA | 0.50-1.01 mA | same corners | extracted, CI (FAST); extracted, `make wake-low` (LOW) |
+| end of an access, least gap: wordlines below 10% of VDD before WEN leaves 90%, WEN below 10% before PCB leaves 90% (write); WL1 below 10% before PCB leaves 90% (read) | 210 ps, 61 ps; 130 ps | - | ff 1.32 V 85 C, the least of tt, ss and ff (FAST) | extracted, CI (macro_order) |
 
 **RET against CLK.** RET may change at any time. A write whose CLK edge comes shortly before RET
 rises does not start, and the word keeps its old data; one whose edge comes earlier completes,
@@ -87,11 +88,11 @@ between 0.35 and 0.4 ns at tt 1.2 V 27 C and between 0.5 and 1 ns at ss 1.08 V 0
 
 | parameter | value | condition | source |
 |---|---|---|---|
-| retention leakage, maximum | 0.938 uA | ff, 1.32 V, 85 C, cells in the leakier state | extracted, CI (macro_ret) |
-| its split | columns 0.578, BLR bias 0.152, reference column 0.128, sequencer 0.055, header 0.025 uA | same | extracted, CI |
+| retention leakage, maximum | 0.939 uA | ff, 1.32 V, 85 C, cells in the leakier state | extracted, CI (macro_ret) |
+| its split | columns 0.578, BLR bias 0.152, reference column 0.129, sequencer 0.055, header 0.025 uA | same | extracted, CI |
 | retention leakage, typical | 0.0999 uA | tt, 1.2 V, 27 C | extracted, CI |
 | retention leakage, slow | 0.0534 uA | ss, 1.08 V, 0 C | extracted, CI |
-| active power, FAST | 446.1 uW | alternating reads and writes, 100 MHz, tt 1.2 V 27 C | extracted, CI (macro_power) |
+| active power, FAST | 412.9 uW | alternating reads and writes, 100 MHz, tt 1.2 V 27 C | extracted, CI (macro_power) |
 
 ![Retention leakage against temperature](img/leak_vs_temp.png)
 

@@ -105,7 +105,7 @@ are from the schematic. A failing case gives the figures of the run that found i
      - serious
      - START = P and EN and not RET; ISO waits for BUSYC; no access starts once RET is high
      - make ret-edge (benches/ret_edge.sp, tret swept across the CLK rise), doc/runs/ret_edge.txt
-     - make ret-edge on the extracted column at tt 1.2 V 27 C, ss 1.08 V 0 C and ff 1.32 V 85 C: in all 24 cases the write either never starts (old word) or completes (new word), edge_ok 1, the four neighbouring rows unchanged (doc/runs/ret_edge.txt). The boundary lies between 0 and 0.3 ns after the CLK rise at ff, 0.35 and 0.4 ns at tt, 0.5 and 1 ns at ss; no mutual-exclusion element
+     - make ret-edge on the extracted column at tt 1.2 V 27 C, ss 1.08 V 0 C and ff 1.32 V 85 C: in the 20 write steps that completed the write either never starts (old word) or completes (new word), edge_ok 1, the four neighbouring rows unchanged, and the 21 read steps leave the data unchanged (doc/runs/ret_edge.txt, control of 66071c8). The boundary lies between 0 and 0.3 ns after the CLK rise at ff, 0.3 and 0.5 ns at tt, 0.5 and 0.7 ns at ss; no mutual-exclusion element
    * - C3
      - Sense amps firing in writes
      - DWL rises in every access; a write would overwrite Q
@@ -308,7 +308,7 @@ are from the schematic. A failing case gives the figures of the run that found i
      - lesser
      - ISO waits for BUSYC (C2); SPEED latched at CLK; the datasheet gives RET entry and exit
      - make ret-edge at tt, ss and ff; doc/datasheet.md (Timing)
-     - every step at every corner either leaves the old word or completes the write (doc/runs/ret_edge.txt)
+     - every completed step at every corner either leaves the old word or completes the write, and every read leaves the data unchanged (doc/runs/ret_edge.txt; one write step at tt ended by signoff's time limit, G8)
    * - P4
      - Decode glitch on the wordlines (lesser finding)
      - a row select settling after ACT
@@ -390,9 +390,9 @@ are from the schematic. A failing case gives the figures of the run that found i
      - The datasheet promises RET at any time (review of the landed macro)
      - ret_edge swept eight points across a write only; at ss the boundary lies between 0.5 and 1 ns with no point inside (doc/runs/ret_edge.txt), and RET across a read was never simulated
      - serious
-     - open: next work. Sweep RET across a read and a write at every corner, or narrow the claim
-     - make ret-edge, recorded in doc/runs/ret_edge.txt
-     - open
+     - sweep RET across a read as well as a write, at every corner, with a step inside ss's boundary
+     - make ret-edge (benches/ret_edge.sp and its read variant, tret -0.3, 0, 0.3, 0.5, 0.7, 1 and 2 ns at tt, ss and ff), recorded in doc/runs/ret_edge.txt
+     - closed: 41 of 42 steps completed, each with the old word kept or the write completed and the neighbours unchanged; the write's boundary lies between 0 and 0.3 ns at ff, 0.3 and 0.5 ns at tt and 0.5 and 0.7 ns at ss, and all 21 reads leave the data unchanged; the write at tt with RET 2 ns after CLK was ended by signoff's 60 min limit while CI ran beside it
    * - G9
      - Figures typed in (review of the landed macro)
      - model/records.py typed in macro_ret's leakage and plotted it as the CI run; blr_bias.sp read i_divider_na through a hand copy of R10; DBL's 65 fF across the other columns was typed into column_read, read_mc and model_agree's slice; this table gave figures of CI of 665a22d as CI

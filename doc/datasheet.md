@@ -52,7 +52,7 @@ may start t_wake after RET falls. Q is undefined after waking until the first re
 | test | result | condition | source |
 |---|---|---|---|
 | march over the checkerboard and its inverse, FAST (512 bits read) | 512 of 512; Q held through the writes 256 of 256 | tt, ss and ff, each at 1.08 and 1.32 V | extracted, CI (macro_fast) |
-| the same march, LOW | 512 of 512; Q held 256 of 256 | tt, ss and ff, each at 0.95 and 1.05 V | extracted, development runs (`make low` and the same bench at every corner); not in CI for time |
+| the same march, LOW | 512 of 512; Q held 256 of 256 | ss 0.95 V 0 C and ff 1.05 V 85 C on the present control; tt, ss and ff at 0.95 and 1.05 V on the control before 1dfc759 | extracted, development runs of macro_low (`make low`'s configuration); not in CI for time |
 | zeros held through 0.4 ms of retention | 256 of 256 | tt, ss and ff | extracted, CI (macro_ret) |
 | checkerboard and inverse held through 20 us of retention, first read t_wake after RET falls | 256 of 256 in each pass | tt, ss and ff | extracted, CI of 95110bc (macro_ret_data; left out of CI since, for time) |
 | write and read right after waking, 150 ns after RET falls | right | tt, ss and ff | extracted, CI (wake) |
@@ -79,10 +79,14 @@ WE, A and D at the CLK fall before the sampling edge. Q drives one kit input.
 
 **RET against CLK.** RET may change at any time. A write whose CLK edge comes shortly before RET
 rises does not start, and the word keeps its old data; one whose edge comes earlier completes,
-and its data holds through retention. The sweep of RET from 0.3 ns before to 2 ns after a write's
-CLK rise, in eight steps (`make ret-edge`, doc/runs/ret_edge.txt, extracted), gave one of these
-two outcomes at every step and corner. The boundary lies between 0 and 0.3 ns at ff 1.32 V 85 C,
-between 0.35 and 0.4 ns at tt 1.2 V 27 C and between 0.5 and 1 ns at ss 1.08 V 0 C.
+and its data holds through retention. A read cut by RET leaves the stored data as it was. The
+sweep of RET from 0.3 ns before to 2 ns after the CLK rise of a write and of a read, in seven
+steps at tt, ss and ff (`make ret-edge`, doc/runs/ret_edge.txt, extracted), gave one of these
+outcomes at every step that completed: the write's boundary lies between 0 and 0.3 ns at ff
+1.32 V 85 C, between 0.3 and 0.5 ns at tt 1.2 V 27 C and between 0.5 and 0.7 ns at ss 1.08 V
+0 C, and every read left the word and its neighbours unchanged. One step, the write at tt with
+RET 2 ns after CLK, did not complete: signoff's 60 min limit ended it while CI ran beside it at a
+higher priority.
 
 ## Supply current and power
 

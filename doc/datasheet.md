@@ -9,9 +9,8 @@ multiplexer and no cell is ever half-selected.
 Every figure below names the run that made it and says whether it comes from the model, the
 schematic or the extracted slice. "Extracted" means that the column slice (sixteen cells,
 precharge, write driver, sense amplifier and Q stage) was simulated from its capacitance
-extraction, with the other blocks on their schematics. "CI" means the `.ci/run` of commit f215e51
-on a clean clone, whose circuits are the ones described here (the run of d6f4e9d gave the same
-figures).
+extraction, with the other blocks on their schematics. "CI" means the `.ci/run` of commit c759f04
+on a clean clone, whose circuits are the ones described here; "CI of" names an earlier run.
 
 ## Pins
 

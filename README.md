@@ -52,10 +52,10 @@ bench.
 |---|---|---|---|
 | func_tt: march, FAST, tt, 1.08 / 1.32 V | 512 of 512 bits | 512 and 512 | CI, macro_fast |
 | func_fast: march, FAST, every corner | 512 bits | 512 at tt, ss and ff, each at 1.08 and 1.32 V; Q held through the writes (q_hold) 256 of 256 in all six; worst CLK to Q over the march's reads (t_read_ns) 3.235 ns at ss 1.08 V 0 C, 2.432 at tt 1.08 V, 1.867 at ff 1.08 V | CI, macro_fast |
-| func_low: march, LOW, 0.95-1.05 V | 512 bits | on the control of 66071c8: 512 at ss 0.95 V 0 C and at ff 1.05 V 85 C, Q held 256 of 256 in both (slowest read 8.864 and 3.279 ns); on the control of 15240ee: 512 at tt, ss and ff, each at 0.95 and 1.05 V; kept out of CI for time (signoff/pending) | dev, macro_low in `make low`'s configuration |
-| func_low_0v9 (stretch), tt 0.9 V | 512 bits | not run | - |
+| func_low: march, LOW, 0.95-1.05 V | 512 bits | 512 at tt, ss and ff, each at 0.95 and 1.05 V, Q held 256 of 256 in all six, on the control of 66071c8 (slowest read 8.864 ns at ss 0.95 V 0 C); kept out of CI for time (signoff/pending) | dev, macro_low in `make low`'s configuration, seven runs side by side |
+| func_low_0v9 (stretch), tt 0.9 V | 512 bits | 512, Q held 256 of 256 (slowest read 7.17 ns); not in CI | dev, macro_low in `make low`'s configuration |
 | ret_hold: zeros through retention | 256 bits | 256 at tt, ss and ff | CI, macro_ret |
-| ret_data (left out of CI's configuration for time, signoff/pending): the checkerboard and then its inverse through 20 us of retention, the first read t_wake after RET falls | 256 bits, the worse pass | 256 at tt, ss and ff, both passes | CI of 95110bc, macro_ret_data as the row ret_data |
+| ret_data (left out of CI's configuration for time, signoff/pending): the checkerboard and then its inverse through 20 us of retention, the first read t_wake after RET falls | 256 bits, the worse pass | 256 at tt, ss and ff, both passes, on the control of 66071c8 and in CI of 95110bc before it | `make ret-data`; CI of 95110bc, macro_ret_data as the row ret_data |
 | t_access_fast, ss 1.08 V, 0 / 85 C | 3.5 ns | 3.189 / 3.135 ns (row 15 and solid words), with no wire load on the nets between blocks (signoff/pending: wire_loads); the march reads up to 3.235 ns at ss 1.08 V 0 C (func_fast row, signoff/pending: t_read) | CI, macro_access_fast |
 | t_access_low, ss 0.95 V, 0 / 85 C | 12 ns | 8.792 / 7.959 ns | CI, macro_access_low |
 | rsnm: read SNM, worst of 40, tt 0.95 V | 70 mV | 186.0 mV (cell schematic) | CI, cell_margins |

@@ -51,9 +51,9 @@ may start t_wake after RET falls. Q is undefined after waking until the first re
 | test | result | condition | source |
 |---|---|---|---|
 | march over the checkerboard and its inverse, FAST (512 bits read) | 512 of 512; Q held through the writes 256 of 256 | tt, ss and ff, each at 1.08 and 1.32 V | extracted, CI (macro_fast) |
-| the same march, LOW | 512 of 512; Q held 256 of 256 | ss 0.95 V 0 C and ff 1.05 V 85 C on the present control; tt, ss and ff at 0.95 and 1.05 V on the control before 1dfc759 | extracted, development runs of macro_low (`make low`'s configuration); not in CI for time |
+| the same march, LOW | 512 of 512; Q held 256 of 256 | tt, ss and ff, each at 0.95 and 1.05 V, and tt at 0.9 V | extracted, development runs of macro_low (`make low`'s configuration); not in CI for time |
 | zeros held through 0.4 ms of retention | 256 of 256 | tt, ss and ff | extracted, CI (macro_ret) |
-| checkerboard and inverse held through 20 us of retention, first read t_wake after RET falls | 256 of 256 in each pass | tt, ss and ff | extracted, CI of 95110bc (macro_ret_data; left out of CI since, for time) |
+| checkerboard and inverse held through 20 us of retention, first read t_wake after RET falls | 256 of 256 in each pass | tt, ss and ff | extracted, `make ret-data` on the present control, and CI of 95110bc (macro_ret_data; left out of CI since, for time) |
 | write and read right after waking, 150 ns after RET falls | right | tt, ss and ff | extracted, CI (wake) |
 | a write of 1 and of 0 completed inside the wordline pulse, under mismatch, with the macro's own write edges | 40 of 40 in each mode; the cell crosses over at least 887 ps (FAST, 1.44 ns pulse) and 4300 ps (LOW) before its first wordline falls | sf, 0 C, FAST 1.08 V and LOW 0.95 V | extracted column, `make write-mc` (doc/runs/write_mc.txt), outside CI |
 

@@ -109,12 +109,12 @@ trtol=2 moved the FAST march's read time by 1.5%.
 |---|---|---|---|---|
 | macro_fast | 6 | 0.3 us start, 64 accesses | 39-48 min wall, 32.5-37.4 min CPU | not measured alone on this commit (`make cpu-alone` was not run) |
 | macro_ret (trtol=2) | 3 | 0.3 us start, 32 accesses, 0.4 ms in RET | 25-28 min wall, 21.3-23.3 min CPU | not measured alone |
-| macro_ret_data (trtol=2; in CI of 95110bc only) | 3 | 0.3 us start, 64 accesses, two 20 us RET holds | 74-79 min wall, 50.5-54.2 min CPU in CI of 95110bc | not measured alone |
+| macro_ret_data (trtol=2; in CI of 95110bc only) | 3 | 0.3 us start, 64 accesses, two 20 us RET holds | 74-79 min wall, 50.5-54.2 min CPU in CI of 95110bc | not measured alone; about 37 min CPU a run on 66071c8 with up to eight runs side by side (`make ret-data`) |
 | macro_access_fast, macro_access_low | 2 and 2 | 0.3 us start, 8 accesses | 5.6-8.5 min wall, 4.8-6.7 min CPU | macro_access_fast 5.9 min wall (`make step-check` at c759f04, doc/runs/step_check.txt) |
 | macro_power | 1 | 0.3 us start, 9 accesses | 9.5 min wall, 6.0 min CPU | not measured alone |
 | wake | 3 | a VDD ramp, the wake, one write and one read | 4.4-4.8 min wall, 2.5-2.7 min CPU | not measured alone |
 | macro_order | 3, and 3 more for its planted fault | 0.3 us start, 4 accesses | 6.0-6.3 min wall, 3.4-3.5 min CPU | not measured alone |
-| macro_low (not in CI) | - | 0.3 us start, 64 accesses at 25 MHz | - | 62.2 min at tt 0.95 V with four to eight others beside it, on the control of 15240ee (`make low`) |
+| macro_low (not in CI) | - | 0.3 us start, 64 accesses at 25 MHz | - | not measured alone; 39-40 min CPU a run on 66071c8 with up to eight runs side by side (development runs of `make low`'s configuration) |
 
 CI's wall time on a clean clone of c759f04 with HOME unset: 3629 s (60.5 min) on the 8-core
 machine, and 401.2 min of CPU time (.ci/run prints both, and each whole-macro run's wall time

@@ -6,6 +6,8 @@ import re
 import sys
 from pathlib import Path
 
+from compare_runs import FIGURE
+
 FIGURES = ["write_ok", "spare1_ps", "spare0_ps", "wl_high_ps"]
 
 
@@ -16,12 +18,7 @@ def main(argv):
         sys.exit(f"write_mc_report: no runs under {folder}")
     modes = {}
     for log in runs:
-        text = log.read_text()
-        found = {}
-        for name in FIGURES:
-            match = re.search(rf"^{name}\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
-            if match:
-                found[name] = float(match.group(1))
+        found = {name: float(value) for name, value in FIGURE.findall(log.read_text()) if name in FIGURES}
         print(f"{log.parent.name}: " + "  ".join(f"{k} {found[k]:g}" for k in FIGURES if k in found))
         mode = "FAST" if "speed_1" in log.parent.name else "LOW"
         modes.setdefault(mode, []).append(found)

@@ -2,21 +2,20 @@
 """Writes benches/write_timing.inc from the run logs of macro_order (FAST) and macro_order_low (LOW)
 at one corner: the first write's edges at half the supply, after CLK's, as .param lines that
 benches/write_mc.sp drives the column with. `make write-timing` runs both decks and calls this."""
-import re
 import sys
-from pathlib import Path
+
+from compare_runs import figures
 
 EDGES = ["pcb_r", "wen_r", "wl1_r", "wl2_r", "wl1_f", "wl2_f", "wen_f", "pcb_f"]
 
 
 def edges(log):
-    text = Path(log).read_text()
+    values = figures(log)
     found = {}
     for name in EDGES:
-        match = re.search(rf"^wt_{name}_ps\s*=\s*([-+0-9.eE]+)\s*$", text, re.M)
-        if not match:
+        if f"wt_{name}_ps" not in values:
             sys.exit(f"write_timing: wt_{name}_ps missing in {log}")
-        found[name] = float(match.group(1))
+        found[name] = values[f"wt_{name}_ps"]
     order = [found["pcb_r"] < found["wl1_r"], found["wen_r"] < found["wl1_r"],
              found["wl1_r"] < found["wl1_f"], found["wl2_f"] < found["wen_f"] < found["pcb_f"]]
     if not all(order):

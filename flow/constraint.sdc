@@ -14,8 +14,9 @@ set_input_delay -max 2.0 -clock clk [get_ports {start rst_n ret}]
 set_input_delay -min 0.2 -clock clk [get_ports {start rst_n ret}]
 set_driving_cell -lib_cell sg13g2_buf_2 -pin X [all_inputs -no_clocks]
 
-# The macro's pulsed latches hold their inputs for about 0.6 ns after the edge: a negative minimum
-# output delay is that hold time.
+# 0.6 ns is the window of the macro's pulsed latches at tt, given as a negative minimum output
+# delay. At the slow corner the latches still take an input change made later than that
+# (signoff/pending: pin_hold).
 set_output_delay -max 2.0 -clock clk [all_outputs]
 set_output_delay -min -0.6 -clock clk [all_outputs]
 set_load 0.02 [all_outputs]

@@ -97,8 +97,9 @@ address and bit. The RET cases are listed below.
 | ret_sweep, low_ret_sweep | one pulse a march, 126 marches each in FAST and LOW, rising on each of the seven edges after a read in the four orders above and between them, one and two cycles wide |
 
 The flow constrains Q as valid 3.5 ns after the edge and the macro's input hold as 0.6 ns after
-the edge, an estimate from the latch pulse (doc/control.md) that no simulation backs
-(signoff/pending: pin_hold). Most of the hold-repair buffers serve that constraint.
+the edge, the latches' window at tt. At the slow corner an input change made later than 0.6 ns
+after the edge is still taken, so the controller's output hold is shown against the macro at tt
+only (signoff/pending: pin_hold). Most of the hold-repair buffers serve that constraint.
 
 ## Figures
 

@@ -67,7 +67,7 @@ WE, A and D at the CLK fall before the sampling edge. Q drives one kit input.
 | clock period | 10 ns | 40 ns | the modes' rated frequencies; shorter periods are not simulated | benches |
 | CLK high time | 5 ns | 20 ns | every access ends within it | benches |
 | setup of EN, WE, A, D to CLK rise, as driven | 5 ns | 20 ns | half a period | benches |
-| hold of EN, WE, A, D after CLK rise, as driven | 5 ns | 20 ns | half a period | benches |
+| hold of EN, WE, A, D after CLK rise, as driven | 5 ns | 20 ns | half a period. A shorter hold is not rated, and at the slow corner an input change made 0.6 ns after the CLK rise is still taken (signoff/pending: pin_hold) | benches |
 | read access t_access, CLK to Q, maximum | 3.189 ns on row 15 with solid words; 3.235 ns over the FAST march's reads (macro_fast t_read_ns) | 8.792 ns | ss, 1.08 V (FAST) or 0.95 V (LOW), 0 C | extracted, CI |
 | read access t_access at 85 C | 3.135 ns | 7.959 ns | ss, same supplies | extracted, CI |
 | read access t_access, typical | 1.86 ns | - | tt, 1.2 V, 27 C | extracted, `make step-check` (doc/runs/step_check.txt) |
